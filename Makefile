@@ -1,29 +1,62 @@
 CONFIG := signoff/yucca.toml
 CORNER ?= tt_1v80_27
+MAGIC  ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ hold-noise wake test core model sweep-inl clean
+# the drawn core: each cell has its script under layout/ and its configuration of kind analog
+CORE_CELLS := ota cmfb holdsw rc_pair
+CORE_GDS   := $(CORE_CELLS:%=build/layout/%.gds)
+
+.PHONY: all typ hold-noise wake layouts core crossings test model sweep-inl clean
 
 all: typ
 
 include rtl/logic.mk
 
 # MAIN JOB
-typ: cosim
+typ: cosim layouts
 	signoff sim $(CONFIG) cal --corner tt_1v80_27
 
-hold-noise:
+hold-noise: layouts
 	signoff sim $(CONFIG) hold_noise --corner $(CORNER)
 
-wake: cosim
+wake: cosim layouts
 	signoff sim $(CONFIG) wake --corner $(CORNER)
 
+# CORE
+# Magic draws each cell; signoff runs its DRC, LVS and C-only extraction with the cell's own row,
+# then the benches that the specification judges on the extracted core run at one corner
+layouts: $(CORE_GDS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null \
+	  || (tail -20 build/layout/$*.log; false)
+	test -f $@ || (tail -20 build/layout/$*.log; false)
+
+core: layouts
+	for cell in $(CORE_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
+	signoff sim $(CONFIG) hold_noise --corner $(CORNER)
+	signoff sim $(CONFIG) settle --corner $(CORNER)
+
+# CROSSINGS
+# each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md)
+CROSSINGS := ss_1v62_0_rclow ff_1v62_85_rchigh tt_1v80_27_rchigh tt_1v80_27_rclow
+CROSSING_BENCHES := bias_start driver_ron rc_tau ota_ac holdsw_seq cmp_tb settle
+
+crossings: layouts
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; done
+
 # TESTS
-test: cosim
+test: cosim layouts
 	cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; done; exit $$status
 
 # NOT BUILT YET
-core model sweep-inl:
+model sweep-inl:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

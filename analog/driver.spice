@@ -20,7 +20,8 @@ XH3N h2 DRV_EN h3 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XH4N h3 BIT VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 
 * LOW SELECT
-* lsel = pdb & (TDEL | DRV_EN & !BIT)
+* lsel = PD | TDEL | DRV_EN & !BIT: in power-down VREFL holds the top plates, and through the closed
+* flip and reset switches the summing nodes, at a level well inside the rails
 XL1P lx DRV_EN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35
 XL2P lx bitb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35
 XL1N lx DRV_EN l1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
@@ -31,10 +32,10 @@ XL3N lt tdelb l2 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XL4N l2 lx VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XL5P ltb lt VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35
 XL5N ltb lt VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XL6P l3 PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.35
-XL7P lsel ltb l3 VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.35
-XL6N lsel PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XL7N lsel ltb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XL6P lsel pdb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.35
+XL7P lsel ltb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.35
+XL6N lsel pdb l3 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XL7N l3 ltb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 
 * SWITCHES
 * VREFH through a pfet (1.24 V leaves the nfet no overdrive at 1.62 V); widths set so both paths are

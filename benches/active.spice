@@ -46,6 +46,7 @@ XDAC vdda 0 vrefh vrefl outp outn pd clk bitp bitn drven conv keep az latch busy
 CLP outp 0 5p
 CLN outn 0 5p
 
+.options klu bypass=1
 .tran 10n 215u
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ RPD pd_s pd 200
 .model tologic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd}
 .model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=2n t_fall=2n
 ain [clk rstn pd cmp] [clk_d rstn_d pd_d cmp_d] tologic
-acal [cmp_d pd_d rstn_d clk_d] [m4 m3 m2 m1 m0 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
+acal [cmp_d pd_d rstn_d clk_d] [done_d m4 m3 m2 m1 m0 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 + k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 pairok_d ramp_d mark_d caldone_d busy_d latch_d az_d keep_d conv_d
 + drven_d bitn_d bitp_d] dut
 aout [bitp_d bitn_d drven_d conv_d keep_d az_d latch_d busy_d] [bitp_l bitn_l drven_l conv_l keep_l
@@ -36,8 +36,8 @@ RAZ az_l az 200
 RLATCH latch_l latch 200
 RBUSY busy_l busy 200
 * read-outs for the measurements only
-amon [mark_d ramp_d caldone_d pairok_d m4 m3 m2 m1 m0 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
-+ k9 k8 k7 k6 k5 k4 k3 k2 k1 k0] [mark ramp caldone pairok am4 am3 am2 am1 am0 ar13 ar12 ar11 ar10 ar9
+amon [done_d mark_d ramp_d caldone_d pairok_d m4 m3 m2 m1 m0 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
++ k9 k8 k7 k6 k5 k4 k3 k2 k1 k0] [done mark ramp caldone pairok am4 am3 am2 am1 am0 ar13 ar12 ar11 ar10 ar9
 + ar8 ar7 ar6 ar5 ar4 ar3 ar2 ar1 ar0 ak9 ak8 ak7 ak6 ak5 ak4 ak3 ak2 ak1 ak0] fromlogic
 
 * MACRO AND LOADS
@@ -47,9 +47,19 @@ CLN outn 0 5p
 
 .csparam vh = {vddd/2}
 .csparam vd = {vddd}
-.tran 20n 1750u
+.options klu bypass=1
+.tran 100n 1900u
 .control
 set num_threads=1
+
+* only what the measures read: saving every vector held 3.6 GB a run
+save v(done) v(outp) v(outn) v(mark) v(ramp) v(busy) v(pairok) vdda#branch
+save v(am4) v(am3) v(am2) v(am1) v(am0)
+save v(ar13) v(ar12) v(ar11) v(ar10) v(ar9) v(ar8) v(ar7) v(ar6) v(ar5) v(ar4) v(ar3) v(ar2) v(ar1) v(ar0)
+save v(ak9) v(ak8) v(ak7) v(ak6) v(ak5) v(ak4) v(ak3) v(ak2) v(ak1) v(ak0)
+
+* the run ends once the stimulus has passed its last mark
+stop when v(done) > 0.5
 run
 let vdiff = v(outp) - v(outn)
 

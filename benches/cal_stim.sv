@@ -1,6 +1,6 @@
 module cal_cosim (
   input  logic [3:0]  in,   // {cmp, pd, rst_n, clk}, clk = in[0]
-  output logic [40:0] out   // bit_p = out[0], see OUTPUTS
+  output logic [41:0] out   // bit_p = out[0], see OUTPUTS
 );
 
   localparam int SETTLE  = 6;  // cycles from conv falling to mark
@@ -64,6 +64,7 @@ module cal_cosim (
   logic       mark;
   logic       ramp;
   logic       pair_ok;
+  logic       done;        // the last mark has passed: the bench may stop
   logic [9:0] kb;
 
   function automatic logic [9:0] ramp_code(input logic [2:0] index);
@@ -104,6 +105,7 @@ module cal_cosim (
       mark       <= 1'b0;
       ramp       <= 1'b0;
       pair_ok    <= 1'b0;
+      done       <= 1'b0;
       kb         <= '0;
       code       <= 10'd512;
       load       <= 1'b0;
@@ -197,14 +199,17 @@ module cal_cosim (
           end
         end
 
-        default: ramp <= 1'b0;
+        default: begin
+          ramp <= 1'b0;
+          done <= done | !ramp;
+        end
       endcase
     end
   end
 
   // OUTPUTS
-  // {m_out, radix_out, kb, pair_ok, ramp, mark, cal_done, busy, latch, az, keep, conv, drv_en, bit_n, bit_p}
-  assign out = {m_out, radix_out, kb, pair_ok, ramp, mark, cal_done, busy, latch, az, keep, conv,
+  // {done, m_out, radix_out, kb, pair_ok, ramp, mark, cal_done, busy, latch, az, keep, conv, drv_en, bit_n, bit_p}
+  assign out = {done, m_out, radix_out, kb, pair_ok, ramp, mark, cal_done, busy, latch, az, keep, conv,
                 drv_en, bit_n, bit_p};
 
 endmodule

@@ -1,4 +1,4 @@
-* droop of the loads over a frame and of the held output over a refresh period, at code 1023
+* held charge over one refresh period of the logic (1024 cycles), and the loads over the refresh frame, at code 1023
 .include $ROOT/analog/yucca_dac.spice
 
 * SUPPLIES AND REFERENCES
@@ -8,42 +8,96 @@ VREFL refl 0 0.36
 RREFH refh vrefh 100
 RREFL refl vrefl 100
 
-* CONTROLS
-* every control changes on the clock's rising edge, as the logic's outputs do
-* wake frame at 5 us, hold for a whole refresh period, refresh frame at 87 us (17 bits, all ones)
-VPD pd_s 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-VCLK clk_s 0 pulse(0 {vdd} 0 2n 2n 0.498u 1u)
-VCONV conv_s 0 pwl(0 0 5u 0 5.002u {vdd} 23u {vdd} 23.002u 0 87u 0 87.002u {vdd} 105u {vdd} 105.002u 0)
-VKEEP keep_s 0 pwl(0 0 5u 0 5.002u {vdd} 23u {vdd} 23.002u 0)
-VDRV drven_s 0 pwl(0 0 6u 0 6.002u {vdd} 23u {vdd} 23.002u 0 88u 0 88.002u {vdd} 105u {vdd} 105.002u 0)
-RPD pd_s pd 200
+* BENCH INPUTS
+VCLK clk_s 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
+VRST rstn_s 0 pwl(0 0 4u 0 4.002u {vddd})
+VPD pd_s 0 0
 RCLK clk_s clk 200
-RCONV conv_s conv 200
-RKEEP keep_s keep 200
-RDRV drven_s drven 200
-RBITP drven bitp 200
-VBITN bitn 0 0
-VAZ az 0 0
-VLATCH latch 0 0
-VBUSY busy 0 0
+RRST rstn_s rstn 200
+RPD pd_s pd 200
+
+* LOGIC
+* hold_cosim: the macro's logic, which loads radix 1.65 and code 1023 after reset and then only refreshes
+.model dut d_cosim simulation="$ROOT/build/cosim/hold_cosim.so"
+.model tologic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd}
+.model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=2n t_fall=2n
+ain [clk rstn pd cmp] [clk_d rstn_d pd_d cmp_d] tologic
+ahold [cmp_d pd_d rstn_d clk_d] [busy_d latch_d az_d keep_d conv_d drven_d bitn_d bitp_d] dut
+aout [bitp_d bitn_d drven_d conv_d keep_d az_d latch_d busy_d] [bitp_l bitn_l drven_l conv_l keep_l
++ az_l latch_l busy_l] fromlogic
+RBITP bitp_l bitp 200
+RBITN bitn_l bitn 200
+RDRV drven_l drven 200
+RCONV conv_l conv 200
+RKEEP keep_l keep 200
+RAZ az_l az 200
+RLATCH latch_l latch 200
+RBUSY busy_l busy 200
 
 * MACRO AND LOADS
 XDAC vdda 0 vrefh vrefl outp outn pd clk bitp bitn drven conv keep az latch busy cmp yucca_dac
 CLP outp 0 5p
 CLN outn 0 5p
 
-.tran 10n 112u
+.csparam vh = {vddd/2}
+.options klu bypass=1
+.tran 50n 1165u
 .control
 set num_threads=1
+save v(conv) v(outp) v(outn) v(xdac.topp) v(xdac.topn) v(xdac.sump) v(xdac.sumn) v(xdac.cmfb)
 run
+let lsb = 1.5625m
+
+* FRAMES
+* the first frame follows reset, the second comes when the refresh period runs out
+meas tran t_start1 when v(conv)=$&vh rise=1
+meas tran t_end1 when v(conv)=$&vh fall=1
+meas tran t_start2 when v(conv)=$&vh rise=2
+meas tran t_end2 when v(conv)=$&vh fall=2
+let refresh_period_us = (t_start2 - t_start1)*1e6
+let spur_rate_khz = 1e3/refresh_period_us
+
+* HELD NODES OVER THE REFRESH PERIOD
+* from 3 us after the first frame (flip and strong switch closed) to the second frame's start; each
+* summing node's charge is read as the voltage across the cap it holds, so a common-mode move of the
+* loop does not count; each is taken alone, as if the other half did not leak
+let t_hold0 = t_end1 + 3u
+let t_hold1 = t_start2 - 20n
+let cap_p = v(xdac.topp) - v(xdac.sumn)
+let cap_n = v(xdac.topn) - v(xdac.sump)
+let cm = (v(outp) + v(outn))/2
+meas tran cap_p0 find cap_p at=$&t_hold0
+meas tran cap_p1 find cap_p at=$&t_hold1
+meas tran cap_n0 find cap_n at=$&t_hold0
+meas tran cap_n1 find cap_n at=$&t_hold1
+meas tran cmfb0 find v(xdac.cmfb) at=$&t_hold0
+meas tran cmfb1 find v(xdac.cmfb) at=$&t_hold1
+meas tran cm0 find cm at=$&t_hold0
+meas tran cm1 find cm at=$&t_hold1
+let sumn_droop_lsb = abs(cap_p1 - cap_p0)/lsb
+let sump_droop_lsb = abs(cap_n1 - cap_n0)/lsb
+let hold_droop_lsb = max(sumn_droop_lsb, sump_droop_lsb)
+let cmfb_droop_mv = (cmfb1 - cmfb0)*1e3
+let cm_drift_mv = (cm1 - cm0)*1e3
+
+* LOADS OVER THE REFRESH FRAME
+* floating from the second frame's start until its flip: the droop from 0.5 us in (after the
+* switches' kick) to the frame's end, each load alone; the spur is the held difference's largest
+* excursion from its value before the frame
+let t_float0 = t_start2 + 0.5u
 let vdiff = v(outp) - v(outn)
-meas tran v_hold0 find vdiff at=25u
-meas tran v_hold1 find vdiff at=86.9u
-meas tran v_frame0 find vdiff at=87.1u
-meas tran v_frame1 find vdiff at=105u
-let hold_droop_lsb = abs(v_hold1 - v_hold0)/1.5625m
-let load_droop_lsb = abs(v_frame1 - v_frame0)/1.5625m
-let frame_glitch_lsb = (v_frame0 - v_hold1)/1.5625m
-print hold_droop_lsb load_droop_lsb frame_glitch_lsb
+meas tran outp0 find v(outp) at=$&t_float0
+meas tran outp1 find v(outp) at=$&t_end2
+meas tran outn0 find v(outn) at=$&t_float0
+meas tran outn1 find v(outn) at=$&t_end2
+let load_droop_lsb = max(abs(outp1 - outp0), abs(outn1 - outn0))/lsb
+meas tran v_before find vdiff at=$&t_hold1
+meas tran v_kicked find vdiff at=$&t_float0
+let frame_glitch_lsb = (v_kicked - v_before)/lsb
+let floating = (time gt t_start2)*(time lt t_end2)
+let spur_lsb = vecmax(abs(vdiff - v_before)*floating)/lsb
+
+print refresh_period_us spur_rate_khz hold_droop_lsb sump_droop_lsb sumn_droop_lsb cmfb_droop_mv
+print cm_drift_mv load_droop_lsb frame_glitch_lsb spur_lsb
 .endc
 .end

@@ -31,7 +31,7 @@ CLN outn 0 5p
 * cap stands in, far above the cap's impedance at 1 Hz
 RFP xdac.topp xdac.sumn 1e14 noisy=0
 RFN xdac.topn xdac.sump 1e14 noisy=0
-.nodeset v(xdac.xhsw.armed)={vdd} v(xdac.xhsw.armedb)=0
+.nodeset v(xdac.xseq.armed)={vdd} v(xdac.xseq.armedb)=0
 
 * SAMPLING CONFIGURATION
 * the instant before the sample: reset closed, both drivers at VREFL
@@ -42,9 +42,9 @@ CRLN routn 0 5p
 * the held charge is each cap's voltage at the sample; a noiseless probe sums it differentially
 ECAP capdiff 0 value={v(xrst.topp) - v(xrst.sumn) - v(xrst.topn) + v(xrst.sump)}
 
-* RELAXATION CAP ALONE
-* one half's R and C, driven low, bottom plate grounded: its kT/C
-XRC vdda 0 0 rctop 0 rc
+* RELAXATION CAPS ALONE
+* the RC pair driven low, bottom plates grounded: one half's kT/C at rctop
+XRC 0 0 rctop 0 0 rctopn 0 rc_pair
 
 .control
 set num_threads=1
@@ -61,12 +61,12 @@ noise v(rctop) vrefh dec 20 1 10g
 setplot noise8
 set cap_uv = $&onoise_total
 * each cap's sample holds its relaxation kT/C and the summing node's noise in reset; the loads hold
-* their own sample through a frame, at most 23.3 us of each 64 us refresh
+* their own sample through a frame, at most 23.3 us of each 1024 us refresh period
 let hold_uv = $hold_uv*1e6
 let sample_uv = $sample_uv*1e6
 let ktc_uv = sqrt(2)*$cap_uv*1e6
 let reset_sample_uv = sqrt(max(sample_uv^2 - ktc_uv^2, 0))
-let load_sample_uv = sqrt(23.3/64)*$load_uv*1e6
+let load_sample_uv = sqrt(23.3/1024)*$load_uv*1e6
 let noise_uvrms = sqrt(hold_uv^2 + sample_uv^2 + load_sample_uv^2)
 print hold_uv ktc_uv reset_sample_uv sample_uv load_sample_uv noise_uvrms
 .endc

@@ -1,11 +1,12 @@
-* hold switches: sequencer timing
+* hold sequencer: phase timing
 VDD vdda 0 {vdd}
 VCONV conv 0 pulse(0 {vdd} 2u 2n 2n 5u 10u)
 VDRV drven 0 pulse(0 {vdd} 3u 2n 2n 4u 10u)
 VKEEP keep 0 0
 VPD pd 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-X1 vdda 0 topp topn sump sumn oap oan outp outn conv drven keep pd tdel holdsw
-* nodes biased near VCM through large resistors
+X1 vdda 0 conv drven keep pd tdel rst rstb flip flipb outsw outb strong strongb pdb holdseq
+* the switches as the sequencer's load, their nodes biased near VCM through large resistors
+X2 vdda 0 topp topn sump sumn oap oan outp outn rst rstb flip flipb outsw outb strong strongb pd pdb holdsw
 RB1 topp 0 1G
 RB2 topn 0 1G
 RB3 sump 0 1G
@@ -18,13 +19,14 @@ CL2 outn 0 5p
 .csparam vh = {vdd/2}
 .control
 run
-meas tran t_tdel trig v(conv) val=$&vh fall=1 targ v(x1.rst) val=$&vh fall=1
-meas tran t_gflip trig v(x1.rst) val=$&vh fall=1 targ v(x1.flip) val=$&vh rise=2
-meas tran t_gout trig v(x1.rst) val=$&vh fall=1 targ v(x1.outsw) val=$&vh rise=1
-meas tran t_gopen trig v(x1.outsw) val=$&vh fall=1 targ v(x1.rst) val=$&vh rise=2
+* reset and flip are closed in power-down, so each also falls once at its release (1 us)
+meas tran t_tdel trig v(conv) val=$&vh fall=1 targ v(rst) val=$&vh fall=2
+meas tran t_gflip trig v(rst) val=$&vh fall=2 targ v(flip) val=$&vh rise=2
+meas tran t_gout trig v(rst) val=$&vh fall=2 targ v(outsw) val=$&vh rise=1
+meas tran t_gopen trig v(outsw) val=$&vh fall=1 targ v(rst) val=$&vh rise=2
 meas tran t_tdrv trig v(conv) val=$&vh fall=1 targ v(tdel) val=$&vh fall=1
-meas tran t_fopen trig v(drven) val=$&vh rise=1 targ v(x1.flip) val=$&vh fall=1
-meas tran t_strong trig v(x1.outsw) val=$&vh rise=1 targ v(x1.strong) val=$&vh rise=1
+meas tran t_fopen trig v(drven) val=$&vh rise=1 targ v(flip) val=$&vh fall=2
+meas tran t_strong trig v(outsw) val=$&vh rise=1 targ v(strong) val=$&vh rise=1
 let tdel_ns = t_tdel*1e9
 let gap_flip_ns = t_gflip*1e9
 let gap_out_ns = t_gout*1e9

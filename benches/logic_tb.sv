@@ -8,6 +8,7 @@ module logic_tb;
   localparam real INL_LIMIT     = 0.5;     // LSB
   localparam real GAIN_LIMIT    = 1.0;     // LSB, codes 0 and 1023 against the ideal span
   localparam int  SEARCH_BITS   = 22;
+  localparam int  REFRESH       = 1024;    // cycles, the logic's default refresh period
 
   // CLOCK AND PORTS
   logic clk = 1'b0;
@@ -429,11 +430,11 @@ module logic_tb;
   task automatic refresh_case();
     logic ok;
     tick(10);
-    wait_for("refresh: frame", conv, 1'b1, 200, ok);
+    wait_for("refresh: frame", conv, 1'b1, REFRESH + 100, ok);
     wait_for("refresh: frame ends", conv, 1'b0, 40, ok);
-    wait_for("refresh: next frame", conv, 1'b1, 200, ok);
+    wait_for("refresh: next frame", conv, 1'b1, REFRESH + 100, ok);
     tick();
-    if (start_interval != 64) fail($sformatf("refresh: period %0d cycles", start_interval));
+    if (start_interval != REFRESH) fail($sformatf("refresh: period %0d cycles", start_interval));
     $display("refresh_cycles = %0d", start_interval);
     $display("step_cycles = %0d", step_cycles);
   endtask

@@ -19,7 +19,8 @@ xcomparator_hold comparator_hold comparator_hold vdda vdda sky130_fd_pr__pfet_01
 xota_hold vdda_hold 0 inp_hold inn_hold oap_hold oan_hold gate_hold vbcm_hold pd ibias_hold ota
 vprobe_hold gate_hold cmfb_hold dc 0 ac 0
 iprobe_hold 0 cmfb_hold dc 0 ac 0
-xcmfb_hold vdda 0 oap_hold oan_hold cmfb_hold vbcm_hold refh refl idle idle idle pd cmfb
+xphase_hold vdda 0 idle idle idle pd refresh_b_hold refresh_late_hold share_b_hold share_late_hold preset_hold cmfb_phase
+xcmfb_hold vdda 0 oap_hold oan_hold cmfb_hold vbcm_hold refh refl refresh_b_hold refresh_late_hold share_b_hold share_late_hold preset_hold cmfb
 rsense_p_hold oap_hold sense_hold 1e10
 rsense_n_hold oan_hold sense_hold 1e10
 vshift_hold sense_hold cmfb_hold 0
@@ -46,7 +47,8 @@ xcomparator_bare comparator_bare comparator_bare vdda vdda sky130_fd_pr__pfet_01
 xota_bare vdda 0 inp_bare inn_bare oap_bare oan_bare gate_bare vbcm_bare pd ibias_bare ota
 vprobe_bare gate_bare cmfb_bare dc 0 ac 0
 iprobe_bare 0 cmfb_bare dc 0 ac 0
-xcmfb_bare vdda 0 oap_bare oan_bare cmfb_bare vbcm_bare refh refl idle idle idle pd cmfb
+xphase_bare vdda 0 idle idle idle pd refresh_b_bare refresh_late_bare share_b_bare share_late_bare preset_bare cmfb_phase
+xcmfb_bare vdda 0 oap_bare oan_bare cmfb_bare vbcm_bare refh refl refresh_b_bare refresh_late_bare share_b_bare share_late_bare preset_bare cmfb
 rsense_p_bare oap_bare sense_bare 1e10
 rsense_n_bare oan_bare sense_bare 1e10
 vshift_bare sense_bare cmfb_bare 0
@@ -71,7 +73,8 @@ xcomparator_reset comparator_reset comparator_reset vdda vdda sky130_fd_pr__pfet
 xota_reset vdda 0 inp_reset inn_reset oap_reset oan_reset gate_reset vbcm_reset pd ibias_reset ota
 vprobe_reset gate_reset cmfb_reset dc 0 ac 0
 iprobe_reset 0 cmfb_reset dc 0 ac 0
-xcmfb_reset vdda 0 oap_reset oan_reset cmfb_reset vbcm_reset refh refl idle idle idle pd cmfb
+xphase_reset vdda 0 idle idle idle pd refresh_b_reset refresh_late_reset share_b_reset share_late_reset preset_reset cmfb_phase
+xcmfb_reset vdda 0 oap_reset oan_reset cmfb_reset vbcm_reset refh refl refresh_b_reset refresh_late_reset share_b_reset share_late_reset preset_reset cmfb
 rsense_p_reset oap_reset sense_reset 1e10
 rsense_n_reset oan_reset sense_reset 1e10
 vshift_reset sense_reset cmfb_reset 0
@@ -237,12 +240,23 @@ alter vinject_p_hold dc = 0
 alter vinject_n_hold dc = 0
 tran 2n 6u
 meas tran i_ota avg i(vdda_hold) from = 0.5u to = 1.9u
-meas tran rise_start when v(outp_hold) = 0.68 rise = 1
-meas tran rise_end when v(outp_hold) = 0.92 rise = 1
-meas tran fall_start when v(outn_hold) = 0.92 fall = 1
-meas tran fall_end when v(outn_hold) = 0.68 fall = 1
-let slew_rise = 0.24 / (rise_end - rise_start) / 1e6
-let slew_fall = 0.24 / (fall_end - fall_start) / 1e6
+* 20 to 80 % of each output's own step, from its level just before the step to its level 0.8 us
+* after: the output common mode drifts through this transient (the CMFB stand-in does not hold it),
+* so fixed levels of 0.68 and 0.92 V fell up to 97 % into the rising step
+meas tran rise_before find v(outp_hold) at = 1.99u
+meas tran rise_after find v(outp_hold) at = 2.8u
+meas tran fall_before find v(outn_hold) at = 1.99u
+meas tran fall_after find v(outn_hold) at = 2.8u
+let rise_low = rise_before + 0.2 * (rise_after - rise_before)
+let rise_high = rise_before + 0.8 * (rise_after - rise_before)
+let fall_high = fall_before + 0.2 * (fall_after - fall_before)
+let fall_low = fall_before + 0.8 * (fall_after - fall_before)
+meas tran rise_start when v(outp_hold) = $&rise_low rise = 1 td = 1.99u
+meas tran rise_end when v(outp_hold) = $&rise_high rise = 1 td = 1.99u
+meas tran fall_start when v(outn_hold) = $&fall_high fall = 1 td = 1.99u
+meas tran fall_end when v(outn_hold) = $&fall_low fall = 1 td = 1.99u
+let slew_rise = 0.6 * (rise_after - rise_before) / (rise_end - rise_start) / 1e6
+let slew_fall = 0.6 * (fall_before - fall_after) / (fall_end - fall_start) / 1e6
 let slew_v_per_us = slew_rise
 if slew_fall < slew_rise
   let slew_v_per_us = slew_fall

@@ -36,7 +36,8 @@ rpd pd_source pd 200
 xbias vdda 0 pd ibias comparator_reference bias
 xcomparator comparator_reference comparator_reference vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 xota vdda_ota 0 inp inn oap oan cmfb vbcm pd ibias ota
-xcmfb vdda_cmfb 0 oap oan cmfb vbcm refh refl clock conv drven pd cmfb
+xphase vdda_cmfb 0 clock conv drven pd refresh_b refresh_late share_b share_late preset cmfb_phase
+xcmfb vdda_cmfb 0 oap oan cmfb vbcm refh refl refresh_b refresh_late share_b share_late preset cmfb
 rreset_p oap inn 2k
 rreset_n oan inp 2k
 xcap_p top_p inn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

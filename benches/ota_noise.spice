@@ -15,7 +15,8 @@ vidle idle 0 0
 xbias vdda 0 pd ibias comparator_reference bias
 xcomparator comparator_reference comparator_reference vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 xota vdda 0 sump sumn oap oan cmfb vbcm pd ibias ota
-xcmfb vdda 0 oap oan cmfb vbcm refh refl idle idle idle pd cmfb
+xphase vdda 0 idle idle idle pd refresh_b refresh_late share_b share_late preset cmfb_phase
+xcmfb vdda 0 oap oan cmfb vbcm refh refl refresh_b refresh_late share_b share_late preset cmfb
 rsense_p oap sense 1e10 noisy=0
 rsense_n oan sense 1e10 noisy=0
 vshift sense cmfb 0

@@ -34,6 +34,7 @@ XDAC vdda 0 vrefh vrefl outp outn pd clk bitp bitn drven conv keep az latch busy
 CLP outp 0 5p
 CLN outn 0 5p
 
+.options klu bypass=1
 .tran 5n 75u
 .csparam vhalf = {vdd/2}
 .csparam vsup = {vdd}
@@ -41,25 +42,22 @@ CLN outn 0 5p
 set num_threads=1
 run
 let vdiff = v(outp) - v(outn)
-meas tran t_flip when v(xdac.xhsw.outsw)=$&vhalf rise=1 td=50u
+meas tran t_flip when v(xdac.outsw)=$&vhalf rise=1 td=50u
 meas tran v_final find vdiff at=74u
 * the last instant the error exceeds 0.5 LSB; a step that never settles reads the run's end
 let err = abs(vdiff - v_final)
 let t_last = vecmax(time*(err gt 0.78125m)*(time gt t_flip))
 let settle_us = (t_last - t_flip)*1e6
-* R2's margin counts while the summing nodes hold charge (hold phase, from each sample to the next
-* frame); the extremes over the whole run are reported
-let holding = v(xdac.xhsw.holdb) lt vhalf
-let awake = time gt 6u
+* the summing nodes stay at least 0.1 V from either rail over the whole run after release
+let awake = time gt 1.002u
 let sum_low = min(v(xdac.sump), v(xdac.sumn))
 let sum_high = max(v(xdac.sump), v(xdac.sumn))
-let hold_low_v = vecmin(sum_low*holding + 9*(1 - holding))
-let hold_high_v = vecmax(sum_high*holding - 9*(1 - holding))
-let sum_margin_v = min(hold_low_v, vsup - hold_high_v)
 let sum_low_v = vecmin(sum_low*awake + 9*(1 - awake))
 let sum_high_v = vecmax(sum_high*awake - 9*(1 - awake))
+let sum_margin_v = min(sum_low_v, vsup - sum_high_v)
 meas tran v_start find vdiff at=39u
 let step_v = v_final - v_start
-print settle_us sum_low_v sum_high_v hold_low_v hold_high_v sum_margin_v step_v
+let offset_mv = (v_final + v_start)/2*1e3
+print settle_us sum_low_v sum_high_v sum_margin_v step_v offset_mv
 .endc
 .end

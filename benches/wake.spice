@@ -44,9 +44,11 @@ CLN outn 0 5p
 
 .csparam vsup = {vdd}
 .csparam vhalf = {vdd/2}
+.options klu bypass=1
 .tran 20n 470u
 .control
 set num_threads=1
+save v(outp) v(outn) v(pd) v(xdac.sump) v(xdac.sumn)
 run
 let vdiff = v(outp) - v(outn)
 
@@ -65,17 +67,14 @@ let wake_0_us = held*(t_0 - 410.2u)*1e6 + (1 - held)*59.8
 let wake_us = max(wake_1023_us, wake_0_us)
 
 * SUMMING NODES
-* R2's margin counts while they hold charge (hold phase, from each sample to the next frame); the
-* extremes over the whole run, reset phases and wake transients included, are reported
-let holding = v(xdac.xhsw.holdb) lt vhalf
+* at least 0.1 V from either rail over the whole run after each release: an off switch there would
+* start to conduct, and a junction would be forward-biased on a node that is about to sample
+let awake = v(pd) lt vhalf
 let sum_low = min(v(xdac.sump), v(xdac.sumn))
 let sum_high = max(v(xdac.sump), v(xdac.sumn))
-let hold_low_v = vecmin(sum_low*holding + 9*(1 - holding))
-let hold_high_v = vecmax(sum_high*holding - 9*(1 - holding))
-let sum_margin_v = min(hold_low_v, vsup - hold_high_v)
-let awake = v(pd) lt vhalf
 let sum_low_v = vecmin(sum_low*awake + 9*(1 - awake))
 let sum_high_v = vecmax(sum_high*awake - 9*(1 - awake))
-print v_before_1023 v_before_0 wake_1023_us wake_0_us wake_us sum_low_v sum_high_v hold_low_v hold_high_v sum_margin_v
+let sum_margin_v = min(sum_low_v, vsup - sum_high_v)
+print v_before_1023 v_before_0 wake_1023_us wake_0_us wake_us sum_low_v sum_high_v sum_margin_v
 .endc
 .end

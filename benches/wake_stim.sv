@@ -1,11 +1,12 @@
-module wake_cosim (
+module wake_cosim #(
+  parameter int SECOND = 300  // cycle of the code 0 load; 0 for none
+) (
   input  logic [3:0] in,   // {cmp, pd, rst_n, clk}, clk = in[0]
   output logic [7:0] out   // {busy, latch, az, keep, conv, drv_en, bit_n, bit_p}, bit_p = out[0]
 );
 
   localparam logic [13:0] RADIX  = 14'd6758;  // 1.65 in Q2.12
   localparam int          FIRST  = 3;          // cycle of the radix and code 1023 loads
-  localparam int          SECOND = 300;        // cycle of the code 0 load
 
   logic clk;
   logic rst_n;
@@ -68,7 +69,7 @@ module wake_cosim (
         load       <= 1'b1;
         radix_load <= 1'b1;
       end
-      if (cycle == 9'(SECOND - 1)) begin
+      if (SECOND != 0 && cycle == 9'(SECOND - 1)) begin
         code <= 10'd0;
         load <= 1'b1;
       end

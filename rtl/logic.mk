@@ -10,12 +10,14 @@ VERILATOR         ?= verilator
 
 .PHONY: cosim logic-bench logic-lint
 
-cosim: $(LOGIC_COSIM_DIR)/yucca_cosim.so $(LOGIC_COSIM_DIR)/cal_cosim.so $(LOGIC_COSIM_DIR)/wake_cosim.so
+cosim: $(LOGIC_COSIM_DIR)/yucca_cosim.so $(LOGIC_COSIM_DIR)/cal_cosim.so $(LOGIC_COSIM_DIR)/wake_cosim.so \
+  $(LOGIC_COSIM_DIR)/hold_cosim.so
 
 # COSIM LIBRARIES
 # vlnggen takes its C++ shim from ./src before its own. The copy made here has 64-bit bit masks:
 # the installed shim shifts a 32-bit 1, which garbles output bits from 31 up (cal_cosim has 41).
-# vlnggen also names the library after its first .v argument, so each top goes in as a .v copy.
+# vlnggen also names the library after its first .v argument, so each top goes in as a .v copy,
+# renamed to the library's name; a third argument passes the top's parameters.
 $(LOGIC_COSIM_DIR)/src/verilator_shim.cpp: $(LOGIC_SHIM_SOURCE)/verilator_shim.cpp
 	rm -rf $(LOGIC_COSIM_DIR)/src
 	mkdir -p $(LOGIC_COSIM_DIR)/src
@@ -25,8 +27,8 @@ $(LOGIC_COSIM_DIR)/src/verilator_shim.cpp: $(LOGIC_SHIM_SOURCE)/verilator_shim.c
 define logic_cosim_library
 $(LOGIC_COSIM_DIR)/$(1).so: $(2) $(LOGIC_RTL) $(LOGIC_COSIM_DIR)/src/verilator_shim.cpp
 	rm -rf $(LOGIC_COSIM_DIR)/$(1)_obj_dir $(LOGIC_COSIM_DIR)/$(1).so
-	cp $(2) $(LOGIC_COSIM_DIR)/$(1).v
-	cd $(LOGIC_COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module $(1) $(1).v \
+	sed '1s/^module [a-z_]*/module $(1)/' $(2) > $(LOGIC_COSIM_DIR)/$(1).v
+	cd $(LOGIC_COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module $(1) $(3) $(1).v \
 	  $(addprefix ../../,$(LOGIC_RTL)) > $(1).log 2>&1 || (tail -20 $(1).log; false)
 	test -f $$@ || (tail -20 $(LOGIC_COSIM_DIR)/$(1).log; false)
 endef
@@ -34,6 +36,7 @@ endef
 $(eval $(call logic_cosim_library,yucca_cosim,rtl/yucca_cosim.sv))
 $(eval $(call logic_cosim_library,cal_cosim,benches/cal_stim.sv))
 $(eval $(call logic_cosim_library,wake_cosim,benches/wake_stim.sv))
+$(eval $(call logic_cosim_library,hold_cosim,benches/wake_stim.sv,-GSECOND=0))
 
 # LOGIC BENCH
 $(LOGIC_BENCH_DIR)/logic_tb: benches/logic_tb.sv $(LOGIC_RTL)

@@ -1,0 +1,131 @@
+Design review record
+====================
+
+The plan was reviewed before any circuit was drawn, and the first circuit again once it calibrated
+and held codes at every corner. Each finding below gives its failing case, its severity, the fix or
+the reason for none, and the test or run that now covers it. Rows named here are rows of
+``signoff/yucca.toml`` or of the locked limits it includes; benches are under ``benches/``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - every frame at typical: the hold sequence put each cap across the amplifier's shorted input
+       and output, so every code held the offset
+     - serious
+     - bottom plates stay on the summing nodes through the frame; the sample is the reset opening,
+       after T_del; only then do the top plates join the outputs
+     - rows ``main_typical`` and ``main`` (a flat ramp fails both) and ``step_error``;
+       ``holdsw_seq`` prints the reset-to-flip gap
+   * - R2
+     - wake at code 1023 and a full-scale held step kicked the summing nodes below ground
+     - serious
+     - summing nodes at VCM; power-down ties OUTP to OUTN; the wake frame keeps the output switches
+       closed through its bits; the loads join through 60 kOhm before the strong switch
+     - rows ``settle_summing_margin`` and ``wake_summing_margin`` (at least 0.1 V from either rail
+       over the whole run after release)
+   * - R3
+     - off switches leak nA at ff_1v98_85 against a droop budget of pA
+     - serious
+     - reverse gate drive on every switch of a held node, no switch from a held node to a rail
+     - rows ``hold_droop`` and ``load_droop`` at ff_1v98_85 (bench ``droop``)
+   * - R4
+     - reset released under PD, or PD raised mid-search, kept a radix of 1.0002 or 2.9998
+     - serious
+     - calibration runs only with PD low and the bias up; PD aborts it and restores the radix
+     - row ``logic_bench`` (cases: reset under PD, PD mid-calibration, a new code during it);
+       planted fault ``search_sign``
+   * - R5
+     - T_del sized against a resistor time constant three times too small
+     - serious
+     - T_del 150 to 250 ns, tracking the RC; the resistor as 8 series segments a half, drawn
+     - ``holdsw_seq`` prints T_del at each corner; rows ``step_error`` and ``main``
+   * - R6
+     - the fastest RC corner (ff, res and cap low, 0 C) was not a sign-off corner
+     - serious
+     - ff_1v98_0 is a locked corner; tau sized so that r0 stays below 2 there
+     - row ``rc_radix`` of ``signoff/rc_pair.toml`` (extracted r0 between 1.44 and 1.99);
+       ``cal`` prints the radix found
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - ``cal`` ran past its 40-minute time-out at every corner on a busy machine of the CI kind
+     - serious
+     - FIXF1
+     - RUNF1
+   * - F2
+     - the hold-droop row read exactly 0 at ff_1v98_85, because both halves leak alike
+     - serious
+     - ``droop`` reads each summing node's held charge as the voltage across its cap, each alone,
+       and bounds the differential droop by the worse of the two; it also prints the CMFB node's
+       own droop and the output common mode's drift
+     - row ``hold_droop`` at ff_1v98_85 (RUNF2)
+   * - F3
+     - every refresh (64 us) floated the loads for a frame and kicked them by 0.26 to 0.38 LSB: a
+       15.6 kHz spur on the sensor cell
+     - serious
+     - FIXF3
+     - RUNF3
+   * - F4
+     - the summing nodes reached -0.31 V at ss_1v62_85 after power-down release
+     - moderate
+     - in power-down the flip and reset switches close and the drivers hold VREFL on the top plates,
+       so each cap keeps no charge and the summing nodes sit at VREFL; nothing is left to kick them
+       when the amplifier starts
+     - row ``wake_summing_margin``, now over the whole run after each release (RUNF4)
+   * - F5
+     - the review table was kept elsewhere and without severity
+     - minor
+     - this file
+     - \-
+   * - F6
+     - the amplifier's DC gain was 69.7 dB at ss_1v62_85, under the 74 dB budgeted for INL
+     - serious
+     - FIXF6
+     - RUNF6
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - P1
+     - nothing generates VCM, so a bench would add an ideal third reference
+     - serious if true
+     - the case does not hold for this circuit: ``cmfb`` refreshes its capacitors from VREFH and
+       VREFL, one half of each side on each, so the output common mode is their mean; no bench has
+       a VCM source
+     - row ``vcm_from_references`` (bench ``vcm``: references moved to 0.30 and 1.20 V) RUNP1
+   * - P2
+     - the active-current bench cannot see the logic's current
+     - serious
+     - not built yet: ``active`` becomes a command bench that adds the routed logic's power from a
+       switching-activity run
+     - listed in ``signoff/pending`` (``yucca:spec:active_current``)

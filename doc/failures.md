@@ -42,8 +42,14 @@ CI run on commit 543b194 is named.
   output switches. The flip switches stay regular-Vt: with lvt, their off leakage at ff_1v98_85 raised
   the sampled noise at the caps from 74 to 174 uV (`hold_noise`).
 - **Frame-start glitch grew to 0.9 mV with lvt output switches.** Fix: half the strong switch's width
-  (1/0.15 n, 2/0.35 p); the glitch is 0.26 to 0.38 LSB over corners (`droop` prints it as
-  `frame_glitch_lsb`), and settling is 0.57 to 0.96 us.
+  (1/0.15 n, 2/0.35 p); the glitch was then 0.26 to 0.38 LSB over corners (`frame_glitch_lsb`),
+  settling 0.57 to 0.96 us.
+- **Every refresh kicked the floating loads by up to 0.38 LSB.** The strong switch's channel charge
+  depends on the level it passes (the pfet carries most of it at 1.2 V, the nfet at 0.4 V), so the two
+  loads took unequal charge when a frame opened them. Fix: half-size dummies on the load side of the
+  strong switch and of the weak pfet, on the opposite phase; the kick is -0.05 LSB at ff_1v98_85
+  (`droop`) and at most 0.08 LSB extracted at every corner (`holdsw_kick` in the hold switches' own
+  configuration, 0.30 LSB there without the dummies).
 
 ## Common-mode feedback
 
@@ -57,13 +63,14 @@ CI run on commit 543b194 is named.
   power-down until the first bit cycle. Holding it through the whole wake frame instead left the
   output common mode 85 mV low (replica error) through the following hold, with one output at 0.31 V,
   so it is released at the first DRVEN and the refresh takes over for the frame's bits.
-- **Open: summing-node excursions around the wake.** Outside the hold phases after power-down, while
-  the amplifier starts and the wake frame's reset phase runs, the summing nodes swing from -0.31 V
-  (ss_1v62_85) to 1.56 V (ff_1v98_0) (`wake` prints these whole-run extremes; CI run on commit
-  543b194). No charge is held then (power-down dropped it, and the reset loop re-establishes it before
-  the sample), so R2's margin, which counts hold phases, is 0.43 V or more, and the wake time is met.
-  A start-up order that brings the sinks up with the sources, and a defined summing-node level in
-  power-down, would remove the excursions.
+- **Summing nodes at -0.31 V after power-down release** (`wake` at ss_1v62_85, CI run on commit
+  543b194). In power-down the caps kept their last charge and the summing nodes drifted to 0.06 V;
+  at release the sources came up before the sinks, so the amplifier's outputs sat at VDDA when the
+  wake frame closed the flip switches, and each cap's leftover voltage pushed its summing node below
+  ground as the outputs came down. Fix: in power-down the flip and reset switches close and the
+  drivers hold VREFL on the top plates, so each cap has both plates on one node and the summing nodes
+  sit at VREFL; the lowest summing node after release is now 0.23 V and the highest 1.14 V
+  (`wake`, ss_1v62_85), and the rail-margin row counts the whole run after each release.
 
 ## Amplifier
 
