@@ -26,13 +26,21 @@ wake: cosim layouts
 # CORE
 # Magic draws each cell; signoff runs its DRC, LVS and C-only extraction with the cell's own row,
 # then the benches that the specification judges on the extracted core run at one corner
-layouts: $(CORE_GDS)
+layouts: $(CORE_GDS) build/extracted/ota.spice
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null \
 	  || (tail -20 build/layout/$*.log; false)
 	test -f $@ || (tail -20 build/layout/$*.log; false)
+
+# the amplifier's 384 fingers merged into 36 devices: mult carries the count into the kit's mismatch
+# term, which M alone would leave at one finger's sigma
+build/extracted/%.spice: build/layout/%.gds layout/extract.tcl
+	mkdir -p build/extracted
+	CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
+	  > build/extracted/$*.log 2>&1 < /dev/null || (tail -20 build/extracted/$*.log; false)
+	sed 's/ M=\([0-9]*\)$$/ M=\1 mult=\1/' build/extracted/$*.merged.spice > $@
 
 core: layouts
 	for cell in $(CORE_CELLS); do signoff run signoff/$$cell.toml || exit 1; done

@@ -31,7 +31,7 @@ Xreplica_sink replica_mid VBCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 nf=2 ad
 
 * INPUT PAIR
 Xtail tail bias_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=148 l=2 nf=74 ad=42.92 as=42.92 pd=190.92 ps=190.92   $ 18 uA: half of it slews each output
-Xinput_p fold_n INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=8 ad=8.7 as=8.7 pd=34.64 ps=34.64   $ lvt leaves the tail 0.25 V at VCM; gm/Id near 20; 45 um2 for flicker
+Xinput_p fold_n INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=8 ad=8.7 as=8.7 pd=34.64 ps=34.64   $ lvt leaves the tail 0.25 V at VCM; gm/Id near 20; 45 um2 for flicker; eight fingers for the common centroid
 Xinput_n fold_p INN tail VSSA sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=8 ad=8.7 as=8.7 pd=34.64 ps=34.64   $ as Xinput_p; the two in common centroid
 
 * FOLDED CASCODE

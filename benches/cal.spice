@@ -47,7 +47,7 @@ CLN outn 0 5p
 
 .csparam vh = {vddd/2}
 .csparam vd = {vddd}
-.options klu bypass=1
+.options klu bypass=1 chgtol=1e-13
 .tran 100n 1900u
 .control
 set num_threads=1

@@ -4,6 +4,8 @@ module cal_cosim (
 );
 
   localparam int SETTLE  = 6;  // cycles from conv falling to mark
+  // The next code is loaded as a frame ends: the logic translates it for M cycles (14 or more)
+  // before its frame opens the output switches, so the loads still hold the last code at the mark.
   localparam int RETRIES = 3;
 
   logic clk;
@@ -46,9 +48,8 @@ module cal_cosim (
   );
 
   // STIMULUS
-  typedef enum logic [3:0] {
-    WAIT_CALIBRATION, WAIT_FRAME, WAIT_FRAME_END, LOAD, WAIT_OLD_FRAME, WAIT_START,
-    WAIT_END, SETTLING, DONE
+  typedef enum logic [2:0] {
+    WAIT_CALIBRATION, LOAD, WAIT_OLD_FRAME, WAIT_START, WAIT_END, DONE
   } phase_t;
 
   // the ramp, the checks of kB and kA, then the marked kA and kB
@@ -113,11 +114,16 @@ module cal_cosim (
       mark <= 1'b0;
       load <= 1'b0;
 
+      // MARK
+      // mark rises SETTLE cycles after the conv fall of a marked frame
+      if (settle != '0) begin
+        settle <= settle - 1'b1;
+        if (settle == 4'd1) mark <= 1'b1;
+      end
+
       case (phase)
-        WAIT_CALIBRATION: if (cal_done && !busy) phase <= WAIT_FRAME;
-        WAIT_FRAME:       if (conv) phase <= WAIT_FRAME_END;
-        WAIT_FRAME_END: begin
-          if (!conv) begin
+        WAIT_CALIBRATION: begin
+          if (cal_done && !busy) begin
             phase      <= LOAD;
             job        <= RAMP;
             ramp_index <= '0;
@@ -144,11 +150,12 @@ module cal_cosim (
         WAIT_END: begin
           if (drv_en) top_bit <= bit_p;
           if (!conv) begin
-            settle <= 4'(SETTLE - 2);
-            phase  <= with_mark ? SETTLING : LOAD;
+            if (with_mark) settle <= 4'(SETTLE - 1);
+            phase <= LOAD;
 
             case (job)
               RAMP: begin
+                ramp_index <= ramp_index + 1'b1;
                 if (ramp_index == 3'd7) begin
                   job <= CHECK_B;
                   kb  <= pair_code(radix_out, m_out);
@@ -167,9 +174,9 @@ module cal_cosim (
               // a confirmed kA is already held, so its check frame is also its measurement
               CHECK_A: begin
                 if (!top_bit) begin
-                  job     <= MEASURE_A;
-                  pair_ok <= 1'b1;
-                  phase   <= SETTLING;
+                  job      <= MEASURE_B;
+                  pair_ok  <= 1'b1;
+                  settle   <= 4'(SETTLE - 1);
                 end else if (retries == 2'(RETRIES)) begin
                   job <= MEASURE_A;
                 end else begin
@@ -178,30 +185,18 @@ module cal_cosim (
                   retries <= retries + 1'b1;
                 end
               end
-              default: ;
-            endcase
-          end
-        end
-
-        // mark rises SETTLE cycles after conv falls
-        SETTLING: begin
-          if (settle != '0) begin
-            settle <= settle - 1'b1;
-          end else begin
-            mark  <= 1'b1;
-            phase <= LOAD;
-            case (job)
-              RAMP:      ramp_index <= ramp_index + 1'b1;
               MEASURE_A: job <= MEASURE_B;
-              MEASURE_B: phase <= DONE;
-              default: ;
+              default:   phase <= DONE;
             endcase
           end
         end
 
+        // the bench may stop once the last mark has fallen
         default: begin
-          ramp <= 1'b0;
-          done <= done | !ramp;
+          if (settle == '0 && !mark) begin
+            ramp <= 1'b0;
+            done <= !ramp;
+          end
         end
       endcase
     end

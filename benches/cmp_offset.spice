@@ -39,7 +39,8 @@ Cout out 0 10f
 
 .control
 * BISECTION OF THE STEP OVER +-1 MV, 8 DECISIONS: 7.8 UV FINAL INTERVAL
-* 100 ns steps in the hold: every decision of four mismatch samples matched 20 ns steps
+* 100 ns steps in the hold: over 30 mismatch samples each threshold matched 20 ns steps within one
+* 7.8 uV step
 * Search state lives in the const plot, because each tran opens a new plot.
 save v(out)
 setplot const

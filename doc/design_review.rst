@@ -71,28 +71,36 @@ Review of the first circuit
    * - F1
      - ``cal`` ran past its 40-minute time-out at every corner on a busy machine of the CI kind
      - serious
-     - FIXF1
-     - RUNF1
+     - model evaluation bypassed where a device's terminals have not moved, charge tolerance 1e-13 C,
+       KLU, a 100 ns step bound, only the measured vectors saved, the run stopped at the last mark,
+       and each code loaded as the previous frame ends; the faults aim at short benches
+       (``bias_startup`` at the start-up row)
+     - the ramp's codes agree with the former settings (20 ns, neither bypass nor KLU) within
+       0.044 LSB at tt_1v80_27, 3.1 times faster (``cal``, both runs side by side on this machine);
+       ``cal``'s time in CI is in the README
    * - F2
      - the hold-droop row read exactly 0 at ff_1v98_85, because both halves leak alike
      - serious
      - ``droop`` reads each summing node's held charge as the voltage across its cap, each alone,
        and bounds the differential droop by the worse of the two; it also prints the CMFB node's
        own droop and the output common mode's drift
-     - row ``hold_droop`` at ff_1v98_85 (RUNF2)
+     - row ``hold_droop`` at ff_1v98_85
    * - F3
      - every refresh (64 us) floated the loads for a frame and kicked them by 0.26 to 0.38 LSB: a
        15.6 kHz spur on the sensor cell
      - serious
-     - FIXF3
-     - RUNF3
+     - half-size charge-cancelling dummies on the load side of the output switches; the refresh
+       period a parameter of the logic, set to 1024 cycles, the longest power of two whose worst
+       single-node droop (0.215 LSB over 1024 us) stays within 0.25 LSB at ff_1v98_85
+     - rows ``refresh_spur`` (``droop`` prints the spur's size and its rate, 0.98 kHz) and
+       ``open_kick`` of ``signoff/holdsw.toml`` (the switch cell's kick at every corner)
    * - F4
      - the summing nodes reached -0.31 V at ss_1v62_85 after power-down release
      - moderate
      - in power-down the flip and reset switches close and the drivers hold VREFL on the top plates,
-       so each cap keeps no charge and the summing nodes sit at VREFL; nothing is left to kick them
-       when the amplifier starts
-     - row ``wake_summing_margin``, now over the whole run after each release (RUNF4)
+       so each cap keeps no charge and the summing nodes sit at VREFL; the wake frame waits three
+       cycles more, until the amplifier's common-mode loop is up (the sinks start after the sources)
+     - row ``wake_summing_margin``, now over the whole run after each release
    * - F5
      - the review table was kept elsewhere and without severity
      - minor
@@ -101,8 +109,10 @@ Review of the first circuit
    * - F6
      - the amplifier's DC gain was 69.7 dB at ss_1v62_85, under the 74 dB budgeted for INL
      - serious
-     - FIXF6
-     - RUNF6
+     - the pfet cascodes left 0.19 V at the 1.2 V output when slow and hot: they now run in weak
+       inversion, the sources and the other cascodes are resized, 0.6 pF compensation on each output
+     - row ``ota_gain`` at every corner (75.3 dB least, ss_1v62_85); row ``ota_gain`` of
+       ``signoff/ota.toml`` on the extracted amplifier
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -122,7 +132,7 @@ Cases from the second review of the plan
      - the case does not hold for this circuit: ``cmfb`` refreshes its capacitors from VREFH and
        VREFL, one half of each side on each, so the output common mode is their mean; no bench has
        a VCM source
-     - row ``vcm_from_references`` (bench ``vcm``: references moved to 0.30 and 1.20 V) RUNP1
+     - row ``vcm_from_references`` (bench ``vcm``: references moved to 0.30 and 1.20 V)
    * - P2
      - the active-current bench cannot see the logic's current
      - serious

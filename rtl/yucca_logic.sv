@@ -34,6 +34,7 @@ module yucca_logic #(
   localparam int AZ_DELAY     = 3;   // cycles from conv falling
   localparam int AZ_CYCLES    = 3;
   localparam int LATCH_DELAY  = 4;   // cycles from conv falling
+  localparam int WAKE_DELAY   = 3;   // cycles from pd seen low to the wake frame
   localparam int REFRESH_BITS = $clog2(REFRESH_PERIOD);
 
   localparam logic [RADIX_BITS-1:0]  RADIX_ONE = 14'd4096;
@@ -232,16 +233,21 @@ module yucca_logic #(
 
   // REQUESTS
   logic bias_ready;
+  logic amplifier_ready;
   logic refresh_due;
   logic radix_accept;
   logic start_calibration;
   logic frame_due;
 
   assign bias_ready        = bias_count[3];
+  // the amplifier's common-mode loop comes up a few us after its bias: a wake frame that closed the
+  // reset and flip switches earlier would carry the summing nodes towards VDDA with its outputs
+  assign amplifier_ready   = bias_ready || bias_count >= 4'(WAKE_DELAY);
   assign refresh_due       = refresh_count == REFRESH_BITS'(REFRESH_PERIOD - 1);
   assign radix_accept      = radix_load && !calibrating;
   assign start_calibration = cal_pending && !radix_load && !pd_s && bias_ready && !wake_pending;
-  assign frame_due         = !pd_s && !load && (wake_pending || convert_pending || refresh_due);
+  assign frame_due         = !pd_s && !load &&
+                             (wake_pending ? amplifier_ready : convert_pending || refresh_due);
 
   // SEQUENCER
   always_ff @(posedge clk or negedge resetn) begin

@@ -69,8 +69,14 @@ CI run on commit 543b194 is named.
   wake frame closed the flip switches, and each cap's leftover voltage pushed its summing node below
   ground as the outputs came down. Fix: in power-down the flip and reset switches close and the
   drivers hold VREFL on the top plates, so each cap has both plates on one node and the summing nodes
-  sit at VREFL; the lowest summing node after release is now 0.23 V and the highest 1.14 V
+  sit at VREFL; the lowest summing node after release was then 0.23 V and the highest 1.14 V
   (`wake`, ss_1v62_85), and the rail-margin row counts the whole run after each release.
+- **With the amplifier resized for gain, the wake carried the summing nodes to 1.59 V at ss_1v62_0**
+  (1.70 V at tt_1v80_27). Its larger cascodes and sinks bring the common-mode loop up later after
+  power-down, so the outputs still sat near VDDA when the wake frame closed the reset switches, and
+  the summing nodes followed. Fix: the logic starts the wake frame three cycles after it sees PD low
+  instead of at once; the summing nodes now stay within 0.27 to 1.31 V at ss_1v62_0 and wake takes
+  25.3 us (`wake`, ss_1v62_0 and tt_1v80_27).
 
 ## Amplifier
 
@@ -88,6 +94,18 @@ CI run on commit 543b194 is named.
 - **Gain near 51 dB with lvt current sources** (four times the output conductance at 0.2 V). Fix:
   regular-Vt pfet sources.
 - **Gain 68.8 dB at ff_1v98_85** from 0.31 V across the sinks (drop device L = 16). Fix: L = 10.
+- **Gain 69.7 dB at ss_1v62_85** (CI run on commit 543b194; 74.8 to 77.9 dB elsewhere). At 1.62 V and
+  85 C the 1.2 V output left the pfet cascode 0.19 V against a Vdsat of 0.12 V; its output conductance
+  rose seventeenfold and that side carried 70 % of the output conductance. Lengthening the replica
+  drop alone reached 70.5 dB at most, because two pfets in moderate inversion do not fit in 0.42 V.
+  Fix: top cascodes in weak inversion (52 fingers of 2 um), sources of 6 um fingers at L = 1.5 with
+  the same gate area, bottom cascodes and drop device at L = 4, sinks at L = 3, and 0.6 pF on each
+  output for the reset margin that the larger folded node took. The least gain over the swing is now
+  75.3 dB (ss_1v62_85) to 80.1 dB (`ota_ac`, five corners).
+- **Long bottom cascodes slowed the wake.** 4 um by 36 fingers at L = 4 put 576 um2 of gate on the
+  cascode bias, which then settled 1.5 us later after power-down. Fix: 288 um2 at the same L.
+- **The slew measure read the wrong levels.** `ota_ac` timed fixed 0.68 and 0.92 V crossings while the
+  output common mode moved by 40 mV in the step. Fix: 20 to 80 % of each output's own step.
 
 ## Bias and comparator
 
@@ -105,6 +123,18 @@ CI run on commit 543b194 is named.
 - **Offset sigma 0.38 mV and 179 uV of input kT/C with one auto-zeroed stage.** Fix: a second auto-zeroed
   stage behind coupling caps, released 1.4 to 2.9 us after AZ falls.
 
+## Layout
+
+- **Top-plate tracks of the RC pair coupled unequally.** The first drawing put the TOPP and TOPN
+  tracks 1.6 um apart beside the caps, and only the n half's top-plate runs crossed under the p track:
+  12 fF between them and a radix difference of 0.0009 (`rc_tau`, extracted). Fix: tracks over the
+  resistor array about 5 um apart, every unit's run under both tracks, both risers over the same
+  segment; 8.6 fF and 0.00045.
+- **The OTA's MIM bottom-plate contact shorted VSSA to the outputs.** The kit's cap_mim_m3_1 puts its
+  m4 strip across the route that the top plate took (LVS). Fix: the top plate leaves over the MIM's
+  far edge. Magic also flagged via2 under the cap and m3 within 1.34 um of it; the plate vias now sit
+  in the MIM's margin and the output lines 2 um from it.
+
 ## Logic
 
 - **A refresh frame could start on the edge PD was seen falling**, ahead of the wake frame, so the loads
@@ -121,3 +151,18 @@ CI run on commit 543b194 is named.
   within 0.03 LSB (0.17 LSB INL at typical).
 - **ngspice's d_cosim shim garbles output bits from 31 up** (a 32-bit mask). Fix: the build copies the
   shim with 64-bit masks under build/cosim before vlnggen runs.
+- **`cal` ran 40 minutes and more a corner** (CI run on commit 2b3e597, and 31 minutes here with KLU
+  and a 100 ns step bound, under load). The step bound was not what limited it: the run took 166
+  timepoints a microsecond, set by the local truncation error at every gate's edge, and 95 % of the
+  time went into evaluating the transistor models. Fix: `bypass=1` (a device whose terminals have not
+  moved is not evaluated again, 2.5 times faster on the same timepoints), `chgtol=1e-13` (half the
+  timepoints; the ramp's codes moved by 0.05 LSB at most against the default), only the vectors that
+  the measures read are saved, the run stops at the stimulus's last mark, and the stimulus loads each
+  code as the previous frame ends, since the logic translates for 14 or more cycles before the next
+  frame opens the loads.
+- **The extracted amplifier made every macro bench four times slower.** Magic's extraction lists each
+  of the amplifier's 420 fingers as a device of its own (`settle` took 390 s instead of 94 s). Fix:
+  the core's make step extracts the amplifier again with parallel fingers merged (`M=N`, and `mult=N`
+  so that the kit's mismatch term sees the whole device), 36 devices, and the macro's configuration
+  simulates that netlist (`ota_ac` at tt_1v80_27: 79.49 dB against 79.41 dB from signoff's own
+  extraction).
