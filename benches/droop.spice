@@ -90,7 +90,9 @@ meas tran outp0 find v(outp) at=$&t_float0
 meas tran outp1 find v(outp) at=$&t_end2
 meas tran outn0 find v(outn) at=$&t_float0
 meas tran outn1 find v(outn) at=$&t_end2
-let load_droop_lsb = max(abs(outp1 - outp0), abs(outn1 - outn0))/lsb
+let outp_droop_lsb = abs(outp1 - outp0)/lsb
+let outn_droop_lsb = abs(outn1 - outn0)/lsb
+let load_droop_lsb = max(outp_droop_lsb, outn_droop_lsb)
 meas tran v_before find vdiff at=$&t_hold1
 meas tran v_kicked find vdiff at=$&t_float0
 let frame_glitch_lsb = (v_kicked - v_before)/lsb
@@ -98,6 +100,6 @@ let floating = (time gt t_start2)*(time lt t_end2)
 let spur_lsb = vecmax(abs(vdiff - v_before)*floating)/lsb
 
 print refresh_period_us spur_rate_khz hold_droop_lsb sump_droop_lsb sumn_droop_lsb cmfb_droop_mv
-print cm_drift_mv load_droop_lsb frame_glitch_lsb spur_lsb
+print cm_drift_mv outp_droop_lsb outn_droop_lsb load_droop_lsb frame_glitch_lsb spur_lsb
 .endc
 .end

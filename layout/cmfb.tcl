@@ -2,40 +2,8 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cmfb.tcl
 # all figures in um, on the 5 nm grid; the cell's axis is x = 0, the p side left, the n side its mirror
 
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-proc mirror_rect {layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    rect $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1
-}
-# m1 strip to an m2 track
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-# m2 track to an m3 line
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
-    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.19}] [expr {$x + 0.22}] [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-# m3 line to m4
-proc via3 {x y} {
-    box values [expr {$x - 0.16}]um [expr {$y - 0.16}]um [expr {$x + 0.16}]um [expr {$y + 0.16}]um
-    sky130::via3_draw
-}
-proc pin {name layer x0 y0 x1 y1 index} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make $index
-}
-proc place {cell name x y {orient 0}} {
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
-    identify $name
-}
+# DRAWING HELPERS
+source layout/draw.tcl
 
 cellname rename (UNNAMED) cmfb_draw
 load cmfb_draw

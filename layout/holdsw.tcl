@@ -8,35 +8,7 @@ set dp_strong {w 1 l 0.35}    ;# XDPP XDNP
 set dp_weak {w 0.42 l 0.35}   ;# XDWPP XDWNP
 
 # DRAWING HELPERS
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-proc mirror_rect {layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    rect $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1
-}
-# m1 to m2
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-# m2 to m3
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
-    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.19}] [expr {$x + 0.22}] [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc pin {name layer x0 y0 x1 y1 index} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make $index
-}
-proc place {cell name x y {orient 0}} {
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
-    identify $name
-}
+source layout/draw.tcl
 
 cellname rename (UNNAMED) holdsw_draw
 load holdsw_draw

@@ -1,16 +1,8 @@
-# DRAWING HELPERS (um, on the 5 nm grid)
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
+# DRAWING HELPERS
+source layout/draw.tcl
 proc square {layer x y size} {
     set h [expr {$size / 2.0}]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc pin {name layer x0 y0 x1 y1 index} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make $index
 }
 
 cellname rename (UNNAMED) rc_pair_draw

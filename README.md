@@ -10,7 +10,7 @@ cycle, least significant first. The radix r = e^(T/tau) of the network is not 2,
 translated into radix r by the logic, and r is found by a twelve-step dichotomous search on the
 comparator's sign of V_A - V_B at the calibration pair, followed by gain correction. In hold, both
 capacitors flip around a fully differential folded-cascode amplifier with switched-capacitor
-common-mode feedback. The search and correction are SystemVerilog, simulated in ngspice through
+common-mode feedback, whose level is the mean of the two references. The search and correction are SystemVerilog, simulated in ngspice through
 d_cosim with Verilator.
 
 ```
@@ -33,38 +33,15 @@ d_cosim with Verilator.
 
 ## Results
 
-Figures come from transistor-level simulation of the schematics (no block is drawn yet), with the
-logic in d_cosim in `cal` and `wake`.
-
-All figures below come from one run, `signoff run signoff/yucca.toml` on commit 543b194
-(2026-12-21, the CI job; later commits change documents and comments only), on schematics; "worst" is over the five locked corners (tt_1v80_27,
-ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0) unless a corner is named.
-
-| row (specification's limit) | figure | bench |
-|---|---|---|
-| held output noise, 1 Hz to 1 MHz, estimate (150 uVrms) | 88.5 uVrms worst (ff_1v98_85), 63.9 best | `hold_noise` |
-| step error at the calibration pair (1 LSB) | 0.28 LSB worst (ff_1v98_85), 0.22 at tt_1v80_27 | `cal` |
-| settling to 0.5 LSB after a full-scale step (2 us) | 0.96 us worst (ss_1v62_0) | `settle` |
-| wake-up to 0.5 LSB (30 us) | 22.4 us worst (ss_1v62_85) | `wake` |
-| power-down analog current (200 nA) | 5.8 nA worst (ff_1v98_85) | `pd` |
-| active current, analog plus logic (80 uA, typical) | not judged yet: analog part 53.2 uA at tt_1v80_27 (calibration), the logic's power comes with its flow | `active` |
-| INL (1 LSB), model agreement (0.5 LSB) | not built yet (the Python model) | `model` |
-
-At typical (`cal`, tt_1v80_27) the search found r = 1.646 with M = 18, the eight-code ramp lies within
-0.30 LSB of the line through its ends, the offset is -0.85 mV and the gain error +0.93 %. The radix
-found runs from 1.476 (ss_1v62_85) to 1.912 (ff_1v98_0), and the ramp error from 0.05 to 0.71 LSB over
-the corners. The loads droop 0.011 LSB over a frame and the held output under 0.001 LSB over a refresh
-period at ff_1v98_85 (`droop`); a frame's start moves the loads by 0.38 LSB at most until its flip.
-What is not met or not built yet is listed in `signoff/pending`; design failures, open ones
-included, are in `docs/failures.md`.
+RESULTS_TABLE
 
 ## Commands
 
-Two commands set up and run everything on a fresh machine with ngspice, Verilator and `signoff` on
-the PATH:
+Two commands set up and run everything on a fresh machine with ngspice, Verilator, Magic and
+`signoff` on the PATH:
 
     make typ      # the main job: the whole macro at typical (power-up, bias start-up, calibration, ramp)
-    make test     # the tests: builds the logic's cosim libraries, then signoff run on signoff/yucca.toml
+    make test     # the tests: draws the core, builds the logic's cosim libraries, then signoff run on each configuration
 
 `.ci/run` installs the Debian packages the build uses and calls `make test`.
 
@@ -73,27 +50,40 @@ the PATH:
 | target | what it does |
 |---|---|
 | `make typ` | bench `cal` at tt_1v80_27: calibration, the eight-code ramp and the calibration pair |
-| `make hold-noise CORNER=ss_1v62_85` | bench `hold_noise` at one corner: .noise of the hold configuration plus each sampled term, an estimate |
+| `make hold-noise CORNER=ss_1v62_85` | bench `hold_noise` at one corner on the extracted core: .noise of the hold configuration plus each sampled term, an estimate |
 | `make wake [CORNER=...]` | bench `wake`: hold code 1023 and then code 0, power down, release, and time the return |
-| `make test` | what CI runs: `make cosim` and `signoff run signoff/yucca.toml` |
+| `make core` | draws the OTA, CMFB, hold switches and RC pair with Magic, runs each block's configuration (DRC, LVS, C-only extraction, its own row), then `hold_noise` and `settle` on the extracted core at `CORNER` |
+| `make layouts` | only draws the core's cells (build/layout) and the merged-finger extraction of the OTA (build/extracted) |
+| `make crossings` | each block's shortest bench at the four crossings of the ranges (`doc/crossings.md`), outside CI |
+| `make test` | what CI runs: `signoff run` on every configuration in `signoff/` |
 | `make cosim` | builds build/cosim/*.so for d_cosim with ngspice's vlnggen |
 | `make logic-bench` | the logic's self-checking Verilator bench |
-| `make core`, `make model`, `make sweep-inl` | not built yet; they stop with a message (listed in `signoff/pending`) |
+| `make model`, `make sweep-inl` | not built yet; they stop with a message (listed in `signoff/pending`) |
 
 ## Sign-off
 
 `signoff` is a tool this project needs: it runs the benches at the five locked corners, holds each
-figure to the specification's table and to the project's own rows, and plants the faults. Only its
-last line `SIGNOFF PASS` signs the macro off. While rows of the specification remain unmet or unbuilt,
-they stand in `signoff/pending` with their reasons, and the run ends `SIGNOFF OPEN`.
+figure to the specification's table and to the project's own rows, checks each drawn block's DRC and
+LVS, and plants the faults. Only its last line `SIGNOFF PASS` signs a configuration off. While rows
+of the specification remain unmet or unbuilt, they stand in `signoff/pending` with their reasons, and
+the macro's run ends `SIGNOFF OPEN`.
+
+| configuration | kind | what it holds |
+|---|---|---|
+| `signoff/yucca.toml` | models | the locked rows, the project's rows and the mismatch rows on the whole macro, with the drawn blocks extracted |
+| `signoff/ota.toml` | analog | the OTA's DRC, LVS and its gain over the swing, extracted |
+| `signoff/cmfb.toml` | analog | the CMFB's DRC, LVS and its common-mode offset after a refresh |
+| `signoff/holdsw.toml` | analog | the hold switches' DRC, LVS and the kick that opening the output switches leaves |
+| `signoff/rc_pair.toml` | analog | the RC pair's DRC, LVS, its radix at each corner, and the planted layout fault |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `analog/` | one subcircuit a block (bias, driver, rc, ota, cmfb, holdsw, comparator) and the analog top `yucca_dac.spice` |
+| `analog/` | one subcircuit a block (bias, driver, rc_pair, ota, cmfb and cmfb_phase, holdsw and holdseq, comparator) and the analog top `yucca_dac.spice` |
+| `layout/` | one Magic Tcl script a drawn block, and the OTA's merged-finger extraction |
 | `rtl/` | the logic and its cosim top |
-| `benches/` | ngspice decks, the logic's bench and the cosim stimulus tops |
-| `signoff/` | configuration, the locked limits and `pending` |
+| `benches/` | ngspice decks, the logic's bench, the cosim stimulus tops and the crossings' configuration |
+| `signoff/` | configurations, the locked limits and `pending` |
 | `tests/faults/` | planted faults (each a patch that says so in its first lines) |
-| `docs/` | `review.md` (design-review findings), `failures.md` (design failures met) |
+| `doc/` | `design_review.rst` (the review record), `failures.md` (design failures met), `crossings.md`, the core's picture and the scripts that make the figures of these notes |
