@@ -1,4 +1,4 @@
-* held charge over one refresh period of the logic (1024 cycles), and the loads over the refresh frame, at code 1023
+* held charge over one refresh period of the logic (896 cycles), and the loads over the refresh frame, at code 1023
 .include $ROOT/analog/yucca_dac.spice
 
 * SUPPLIES AND REFERENCES
@@ -41,7 +41,7 @@ CLN outn 0 5p
 
 .csparam vh = {vddd/2}
 .options klu bypass=1
-.tran 50n 1165u
+.tran 50n 1040u
 .control
 set num_threads=1
 save v(conv) v(outp) v(outn) v(xdac.topp) v(xdac.topn) v(xdac.sump) v(xdac.sumn) v(xdac.cmfb)

@@ -61,12 +61,12 @@ noise v(rctop) vrefh dec 20 1 10g
 setplot noise8
 set cap_uv = $&onoise_total
 * each cap's sample holds its relaxation kT/C and the summing node's noise in reset; the loads hold
-* their own sample through a frame, at most 23.3 us of each 1024 us refresh period
+* their own sample through a frame, at most 23.3 us of each 896 us refresh period
 let hold_uv = $hold_uv*1e6
 let sample_uv = $sample_uv*1e6
 let ktc_uv = sqrt(2)*$cap_uv*1e6
 let reset_sample_uv = sqrt(max(sample_uv^2 - ktc_uv^2, 0))
-let load_sample_uv = sqrt(23.3/1024)*$load_uv*1e6
+let load_sample_uv = sqrt(23.3/896)*$load_uv*1e6
 let noise_uvrms = sqrt(hold_uv^2 + sample_uv^2 + load_sample_uv^2)
 print hold_uv ktc_uv reset_sample_uv sample_uv load_sample_uv noise_uvrms
 .endc

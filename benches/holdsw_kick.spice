@@ -2,9 +2,11 @@
 VDD vdda 0 {vdd}
 
 * HELD STATE
-* the OTA's outputs at the swing's ends, summing nodes at VCM, flip closed, reset and tie open
-VOAP oap 0 1.2
-VOAN oan 0 0.4
+* the OTA's outputs at the swing's ends, summing nodes at VCM, flip closed, reset and tie open;
+* once the output switches are open the OTA's reset pulls its outputs to 0.8 V in 0.3 us while the
+* loads float, so what the OTA side couples into the loads is part of the kick
+VOAP oap 0 pwl(0 1.2 1.02u 1.2 1.32u 0.8)
+VOAN oan 0 pwl(0 0.4 1.02u 0.4 1.32u 0.8)
 VSUMP sump 0 0.8
 VSUMN sumn 0 0.8
 CTOPP topp sumn 2p
@@ -37,16 +39,16 @@ CLP outp 0 5p
 CLN outn 0 5p
 .ic v(outp)=1.2 v(outn)=0.4
 
-.tran 1n 1.5u
+.tran 1n 2.1u
 .control
 save v(outp) v(outn)
 run
 let lsb = 1.5625m
-* before the edge, and 0.4 us after it (the weak path's 60 kOhm has long settled)
+* before the edge, and 1 us after it (the OTA's outputs have long reached the reset level)
 meas tran outp0 find v(outp) at=0.99u
 meas tran outn0 find v(outn) at=0.99u
-meas tran outp1 find v(outp) at=1.4u
-meas tran outn1 find v(outn) at=1.4u
+meas tran outp1 find v(outp) at=2u
+meas tran outn1 find v(outn) at=2u
 let kickp_mv = (outp1 - outp0)*1e3
 let kickn_mv = (outn1 - outn0)*1e3
 let kick_diff_lsb = ((outp1 - outn1) - (outp0 - outn0))/lsb

@@ -90,9 +90,9 @@ Review of the first circuit
        15.6 kHz spur on the sensor cell
      - serious
      - half-size charge-cancelling dummies on the load side of the output switches; the refresh
-       period a parameter of the logic, set to 1024 cycles, the longest power of two whose worst
-       single-node droop (0.215 LSB over 1024 us) stays within 0.25 LSB at ff_1v98_85
-     - rows ``refresh_spur`` (``droop`` prints the spur's size and its rate, 0.98 kHz) and
+       period a parameter of the logic, set to 896 cycles: the worst single-node droop of the
+       extracted macro at ff_1v98_85 was 0.263 LSB over 1024 cycles, so 0.25 LSB comes at about 970
+     - rows ``refresh_spur`` (``droop`` prints the spur's size and its rate, 1.12 kHz) and
        ``open_kick`` of ``signoff/holdsw.toml`` (the switch cell's kick at every corner)
    * - F4
      - the summing nodes reached -0.31 V at ss_1v62_85 after power-down release

@@ -21,12 +21,17 @@ set pc 2.4
 set yn 0.0
 set yp 8.0
 set xe 16.0
-# S/D tracks (m2), from the nfet row up
+# S/D tracks (m2), from the nfet row up; wp's track under the pfet row, far from OA's
 set t_top 2.1
 set t_sum 2.8
 set t_oa 3.5
-set t_w 4.2
 set t_out 4.9
+set t_w 6.3
+# OA's spine between the strong and the weak column, wp's drop beside the weak one, wp's run to
+# the resistor under VSSA
+set x_oa -6.1
+set x_wd -8.4
+set y_wd -7.3
 # gate tracks (m2) and rails (m1)
 set l_pd -2.1
 set l_strongb -2.8
@@ -51,11 +56,20 @@ set xg 18.3
 
 # DEVICES
 # nfets gate down, S/D up; pfets gate up, S/D down; each with its own tap ring (m1 on its sides)
-proc nmos {model w l} {
-    magic::gencell_makecell sky130::$model w $w l $l topc 0 botc 1 viagl 100 viagr 100
+proc nmos {model w l args} {
+    magic::gencell_makecell sky130::$model w $w l $l topc 0 botc 1 viagl 100 viagr 100 {*}$args
 }
-proc pmos {model w l} {
-    magic::gencell_makecell sky130::$model w $w l $l topc 1 botc 0 viagl 100 viagr 100
+proc pmos {model w l args} {
+    magic::gencell_makecell sky130::$model w $w l $l topc 1 botc 0 viagl 100 viagr 100 {*}$args
+}
+# the output switches' contacts carry m1 only at one end: OA's at the gate's end, OUTP's and wp's
+# where their strips leave, so that the two sides of a switch face each other on li alone
+# (source west, drain east; the strong switch's OA is its west side, the weak one's its east side)
+array set vias {
+    XOPN {viasrc -1 viadrn +1}
+    XOPP {viasrc +1 viadrn -1}
+    XWPP {viasrc -1 viadrn +1}
+    XWPN {viasrc +1 viadrn -1}
 }
 # column k: name of the p side's device, its n twin, model, w, l, gate track, nfet (n) or pfet (p)
 set devices [list \
@@ -74,15 +88,16 @@ set devices [list \
     6 XFPP XFNP sky130_fd_pr__pfet_01v8 4 0.35 $u_flipb p]
 foreach {k pname nname model w l gate type} $devices {
     set x [expr {-$k * $pc}]
+    set extra [expr {[info exists vias($pname)] ? $vias($pname) : {}}]
     if {$type eq "n"} {
-        set cell [nmos $model $w $l]
+        set cell [nmos $model $w $l {*}$extra]
         set y $yn
         # gate contact below the diffusion; ring sides down to VSSA
         set yg [expr {$yn - $w / 2.0 - 0.12}]
         set yr0 [expr {$yn - $w / 2.0 - 0.605}]
         set yr1 $vss_y
     } else {
-        set cell [pmos $model $w $l]
+        set cell [pmos $model $w $l {*}$extra]
         set y $yp
         set yg [expr {$yp + $w / 2.0 + 0.14}]
         set yr0 [expr {$yp + $w / 2.0 + 0.63}]
@@ -125,19 +140,60 @@ rect metal1 0.105 [expr {$yn + 0.155}] 0.435 [expr {$yp - 0.18}]
 via1 -0.27 $t_out
 via1 0.27 $t_out
 strips 1 $t_out $t_out
-strips 2 $t_out $t_oa
-strips 3 $t_oa $t_w
-strips 4 $t_w $t_w [expr {$t_w - 0.2}]
-strips 5 $t_oa $t_sum
+# the reset switch's OA on its outer side, away from the weak dummy's wp
+strips 5 $t_sum $t_oa
 strips 6 $t_oa $t_top
+
+# OUTPUT SWITCHES: OA KEPT OFF THE LOAD SIDE
+# OA leaves the strong and the weak switch on m2 straight from their contacts, into a spine between
+# the two columns; the strong column's OUTP strip and the weak column's wp strip run on alone (m1)
+proc mirror_via1 {x y} { via1 $x $y; via1 [expr {-$x}] $y }
+proc mirror_via2 {x y} { via2 $x $y; via2 [expr {-$x}] $y }
+set x2 [expr {-2 * $pc}]
+set x3 [expr {-3 * $pc}]
+set x4 [expr {-4 * $pc}]
+mirror_rect metal1 [expr {$x2 + 0.105}] [expr {$yn + 0.28}] [expr {$x2 + 0.435}] [expr {$yp - 0.805}]
+mirror_via1 [expr {$x2 + 0.27}] $t_out
+# wp: from the weak nfet out past its ring to the drop's column, up it, and back in to the weak pfet
+mirror_rect metal1 [expr {$x3 - 0.435}] [expr {$yn + 0.155}] [expr {$x3 - 0.105}] 1.36
+mirror_rect metal1 [expr {$x_wd - 0.13}] 1.04 [expr {$x3 - 0.105}] 1.36
+mirror_rect metal1 [expr {$x_wd - 0.13}] 1.04 [expr {$x_wd + 0.13}] 6.75
+mirror_rect metal1 [expr {$x_wd - 0.13}] 6.45 [expr {$x3 - 0.105}] 6.75
+mirror_rect metal1 [expr {$x3 - 0.435}] 6.45 [expr {$x3 - 0.105}] [expr {$yp - 0.25}]
+# OA's vias: strong nfet, weak nfet, strong pfet, weak pfet
+foreach {x y} [list [expr {$x2 - 0.22}] [expr {$yn - 0.115}] [expr {$x3 + 0.22}] [expr {$yn + 0.11}] \
+        [expr {$x2 - 0.32}] [expr {$yp + 0.59}] [expr {$x3 + 0.32}] [expr {$yp + 0.01}]] {
+    mirror_via1 $x $y
+    mirror_rect metal2 [expr {min($x, $x_oa) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $x_oa) + 0.15}] [expr {$y + 0.15}]
+}
+mirror_rect metal2 [expr {$x_oa - 0.15}] [expr {$yn - 0.265}] [expr {$x_oa + 0.15}] [expr {$yp + 0.74}]
+# VSSA shields either side of the spine: the nfet rings' m1 sides carried up to short of the pfet rings
+mirror_rect metal1 [expr {$x3 + 0.675}] 0 [expr {$x3 + 0.905}] 6.75
+mirror_rect metal1 [expr {$x2 - 0.905}] 0 [expr {$x2 - 0.675}] 6.2
+# wp: the weak dummy's strips down to their own track, and the drop to the resistors on m3
+mirror_rect metal1 [expr {$x4 - 0.435}] [expr {$t_w - 0.16}] [expr {$x4 - 0.105}] [expr {$yp - 0.18}]
+mirror_rect metal1 [expr {$x4 + 0.105}] [expr {$t_w - 0.16}] [expr {$x4 + 0.435}] [expr {$yp - 0.18}]
+mirror_via1 [expr {$x4 - 0.27}] $t_w
+mirror_via1 [expr {$x4 + 0.27}] $t_w
+mirror_via1 $x_wd $t_w
+mirror_via1 $x_wd 1.2
+mirror_rect metal2 [expr {$x_wd - 0.16}] 0.45 [expr {$x_wd + 0.16}] 1.35
+mirror_via2 $x_wd 0.6
+mirror_rect metal3 [expr {$x_wd - 0.15}] $y_wd [expr {$x_wd + 0.15}] 0.6
+mirror_via2 $x_wd $y_wd
 
 # S/D TRACKS (m2)
 proc track {x0 x1 y} { rect metal2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}] }
 proc mirror_track {x0 x1 y} { mirror_rect metal2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}] }
 mirror_track [expr {-2 * $pc + 0.11}] -0.11 $t_out
-mirror_track [expr {-4 * $pc - 0.43}] -0.605 $t_w
-mirror_track -$xe [expr {-2 * $pc - 0.11}] $t_oa
-mirror_track -$xe [expr {-5 * $pc - 0.11}] $t_sum
+mirror_track [expr {-4 * $pc - 0.43}] [expr {$x_wd + 0.16}] $t_w
+# OA crosses wp's column on m3
+mirror_track -$xe [expr {$x_wd - 1.0}] $t_oa
+mirror_track [expr {$x_wd + 1.0}] $x_oa $t_oa
+mirror_via2 [expr {$x_wd - 1.0}] $t_oa
+mirror_via2 [expr {$x_wd + 1.0}] $t_oa
+mirror_rect metal3 [expr {$x_wd - 1.0}] [expr {$t_oa - 0.15}] [expr {$x_wd + 1.0}] [expr {$t_oa + 0.15}]
+mirror_track -$xe [expr {-5 * $pc + 0.43}] $t_sum
 mirror_track -$xe [expr {-6 * $pc - 0.11}] $t_top
 
 # GATE TRACKS AND RAILS
@@ -159,22 +215,25 @@ foreach {xj ylo yhi} [list $xj_strong $l_strong $u_strong $xj_strongb $l_strongb
 
 # OUTPUT RESISTORS
 # each 60 kOhm as two 30 um bars in series, p pair left of the axis and n pair right, side by side;
-# the bars' heads face the switches: inner bar to the weak switch (wp, wn), outer bar to the output,
-# the feet strapped on m1
+# the bars' heads face the switches: inner bar to the weak switch (wp, wn) on m2 under VSSA, outer bar
+# to the output on m3, the feet strapped on m1
 set lr 30
 set yres [expr {$vss_y - 0.55 - $lr / 2.0 - 2.91}]
 place [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l $lr nx 4 guard 1] XRW 0 $yres
 set yhead [expr {$yres + $lr / 2.0 + 1.0}]
 set yfoot [expr {$yres - $lr / 2.0 - 1.0}]
 mirror_rect metal1 -1.37 [expr {$yfoot - 0.3}] -0.29 [expr {$yfoot + 0.3}]
-foreach {xb t} [list 0.415 $t_w 1.245 $t_out] {
-    foreach xx [list -$xb $xb] {
-        via1 $xx [expr {$yhead - 0.4}]
-        rect metal2 [expr {$xx - 0.16}] [expr {$yhead - 0.55}] [expr {$xx + 0.16}] [expr {$yhead + 0.55}]
-        via2 $xx [expr {$yhead + 0.4}]
-        rect metal3 [expr {$xx - 0.15}] [expr {$yhead + 0.4}] [expr {$xx + 0.15}] $t
-        via2 $xx $t
-    }
+foreach xx {-0.415 0.415} {
+    via1 $xx [expr {$yhead - 0.4}]
+    rect metal2 [expr {$xx - 0.16}] [expr {$yhead - 0.55}] [expr {$xx + 0.16}] [expr {$y_wd + 0.15}]
+}
+mirror_rect metal2 [expr {$x_wd - 0.19}] [expr {$y_wd - 0.15}] -0.255 [expr {$y_wd + 0.15}]
+foreach xx {-1.245 1.245} {
+    via1 $xx [expr {$yhead - 0.4}]
+    rect metal2 [expr {$xx - 0.16}] [expr {$yhead - 0.55}] [expr {$xx + 0.16}] [expr {$yhead + 0.55}]
+    via2 $xx [expr {$yhead + 0.4}]
+    rect metal3 [expr {$xx - 0.15}] [expr {$yhead + 0.4}] [expr {$xx + 0.15}] $t_out
+    via2 $xx $t_out
 }
 
 # FLATTEN, PORTS, WRITE

@@ -50,6 +50,15 @@ CI run on commit 543b194 is named.
   strong switch and of the weak pfet, on the opposite phase; the kick is -0.05 LSB at ff_1v98_85
   (`droop`) and at most 0.08 LSB extracted at every corner (`holdsw_kick` in the hold switches' own
   configuration, 0.30 LSB there without the dummies).
+- **The drawn hold switches brought the kick back to 0.31 LSB** (ff_1v98_85, against 0.078 LSB with
+  the same cell as a schematic, in one short two-frame run each). The routing coupled each amplifier
+  output to its load (OAP to OUTP 1.04 fF, OAP to wp 1.52 fF, which reaches the load through the
+  60 kOhm resistor), and at a frame's start the outputs swing by 0.4 V towards the reset level while
+  the loads float. The cell's own bench held the amplifier's side still, so it did not see this.
+  Fix: the amplifier side leaves each switch on m2 into a spine between the switch columns, shielded
+  from the load side by VSSA, each switch has metal on one side of its contacts only, and wp runs in
+  a column of its own; 0.23 and 0.25 fF. The cell's bench now swings the amplifier's side to the reset
+  level after the opening, and its kick is 0.144 LSB at most (0.346 LSB on the first drawing).
 
 ## Common-mode feedback
 
