@@ -90,8 +90,9 @@ Review of the first circuit
        15.6 kHz spur on the sensor cell
      - serious
      - half-size charge-cancelling dummies on the load side of the output switches; the refresh
-       period a parameter of the logic, set to 896 cycles: the worst single-node droop of the
-       extracted macro at ff_1v98_85 was 0.263 LSB over 1024 cycles, so 0.25 LSB comes at about 970
+       period a parameter of the logic, set to 896 cycles (it was 64), from the worst single-node
+       droop of the extracted macro at ff_1v98_85 with the first drawing of the hold switches (0.263
+       LSB over 1024 cycles); with today's drawing it is 0.150 LSB over 896 cycles
      - rows ``refresh_spur`` (``droop`` prints the spur's size and its rate, 1.12 kHz) and
        ``open_kick`` of ``signoff/holdsw.toml`` (the switch cell's kick at every corner)
    * - F4
