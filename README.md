@@ -10,8 +10,10 @@ cycle, least significant first. The radix r = e^(T/tau) of the network is not 2,
 translated into radix r by the logic, and r is found by a twelve-step dichotomous search on the
 comparator's sign of V_A - V_B at the calibration pair, followed by gain correction. In hold, both
 capacitors flip around a fully differential folded-cascode amplifier with switched-capacitor
-common-mode feedback, whose level is the mean of the two references. The search and correction are SystemVerilog, simulated in ngspice through
-d_cosim with Verilator.
+common-mode feedback, whose level is the mean of the two references. The held code is converted again
+every 896 cycles. The search and correction are SystemVerilog, simulated in ngspice through d_cosim
+with Verilator. The OTA, its common-mode feedback, the hold switches and both RC halves are drawn in
+Magic (15,640 um2 in four cells, `doc/core_layout.png`) and simulated from their extraction.
 
 ```
   VREFH VREFL
@@ -33,7 +35,39 @@ d_cosim with Verilator.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run: `.ci/run` (`signoff run` on every configuration) on a clean
+clone of commit 28399cf, on this project's 8-core machine, 59 minutes. The OTA, CMFB, hold switches
+and RC pair are simulated from their C-only extraction, the other blocks from schematics; "worst" is
+over the five locked corners (tt_1v80_27, ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0).
+
+| row (limit) | figure | bench |
+|---|---|---|
+| held output noise, 1 Hz to 1 MHz, estimate, extracted (150 uVrms) | 82.3 uVrms worst (ff_1v98_85), 58.0 best | `hold_noise` |
+| step error at the calibration pair (1 LSB) | 0.32 LSB worst (ff_1v98_0), 0.27 at tt_1v80_27 | `cal` |
+| eight-code ramp against its end line (1 LSB) | 0.51 LSB worst (ss_1v62_0), 0.44 at tt_1v80_27 | `cal` |
+| settling to 0.5 LSB after a full-scale step, extracted (2 us) | 1.03 us worst (ss_1v62_0) | `settle` |
+| wake-up to 0.5 LSB (30 us) | 25.3 us worst (ss_1v62_0), with radix 1.65 (M = 18) | `wake` |
+| power-down analog current (200 nA) | 6.5 nA worst (ff_1v98_85) | `pd` |
+| active current, analog plus logic (80 uA, typical) | not judged yet: analog part 53.6 uA at tt_1v80_27 while calibrating | `active`, `cal` |
+| INL (1 LSB), model agreement (0.5 LSB) | not built yet (the Python model) | `model` |
+| amplifier's DC gain over the swing (project row, 74 dB) | 75.2 dB worst (ss_1v62_85) | `ota_ac` |
+| phase margins: hold, reset, common mode (60 deg) | 96.2, 62.2, 90.3 deg worst | `ota_ac` |
+| held droop over a refresh period, one node alone (project row, 0.25 LSB) | 0.24 LSB at ff_1v98_85 over 896 us | `droop` |
+| refresh spur on the floating loads (project row, 0.25 LSB) | 0.23 LSB at ff_1v98_85, once every 896 us (1.12 kHz) | `droop` |
+| held common mode against the references' mean (project row, 10 mV) | 4.8 mV worst (ss_1v62_85), references at 1.20 and 0.30 V | `vcm` |
+| summing nodes from either rail after release (project row, 0.1 V) | 0.22 V worst (`wake`, ff_1v98_85) | `wake`, `settle` |
+| step error, 4 mismatch samples (1 LSB) | 0.22 LSB worst | `cal` |
+| comparator residual offset after auto-zero, 30 samples (0.25 mV) | 0.066 mV worst | `cmp_offset` |
+| radix difference of the halves, 30 samples, 3 sigma (0.024) | 0.0036 | `rc_tau` |
+| output offset before trim, 30 samples (reported) | sigma 0.11 mV; -0.84 mV at tt_1v80_27 without mismatch | `offset`, `cal` |
+| power-down current, 30 samples (200 nA) | 0.65 nA worst | `pd` |
+
+The radix found runs from 1.451 (ss_1v62_85) to 1.847 (ff_1v98_0) and the gain error from +0.17 to
++1.48 %. Each drawn block passes its own configuration (DRC, LVS and one row, extracted), and the
+planted layout fault (a MIM unit left unconnected in the RC pair) is caught by LVS. Crossings of the
+ranges beyond the locked corners are in `doc/crossings.md`. What is not met or not built yet is
+listed in `signoff/pending`; design failures are in `doc/failures.md` and the review record in
+`doc/design_review.rst`.
 
 ## Commands
 

@@ -1,8 +1,8 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix now in the design. Figures
-come from `signoff sim` runs of the bench named, on the schematics of that moment, except where the
-CI run on commit 543b194 is named.
+come from `signoff sim` runs of the bench named, on the netlists of that moment (schematics, and the
+drawn blocks' C-only extraction once they were drawn), except where a CI run is named.
 
 ## Hold switches and sequencer
 
