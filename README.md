@@ -59,7 +59,7 @@ over the five locked corners (tt_1v80_27, ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_
 | step error, 4 mismatch samples (1 LSB) | 0.22 LSB worst | `cal` |
 | comparator residual offset after auto-zero, 30 samples (0.25 mV) | 0.066 mV worst | `cmp_offset` |
 | radix difference of the halves, 30 samples, 3 sigma (0.024) | 0.0036 | `rc_tau` |
-| output offset before trim, 30 samples (reported) | sigma 0.11 mV; -0.84 mV at tt_1v80_27 without mismatch | `offset`, `cal` |
+| output offset before trim, 30 samples (reported) | sigma 0.11 mV (20 ns steps, which moved a held code by up to 0.7 mV against 5 ns in some samples of a separate run); -0.84 mV at tt_1v80_27 without mismatch | `offset`, `cal` |
 | power-down current, 30 samples (200 nA) | 0.65 nA worst | `pd` |
 
 The radix found runs from 1.451 (ss_1v62_85) to 1.847 (ff_1v98_0) and the gain error from +0.17 to
