@@ -40,7 +40,10 @@ CLP outp 0 5p
 CLN outn 0 5p
 
 .csparam vh = {vddd/2}
-.options klu bypass=1
+* no bypass: a device left unevaluated between timepoints leaks a little charge into the floating
+* summing nodes at every step, a random walk of up to 0.4 LSB over the refresh period that swamps the
+* leakage this bench reads (doc/failures.md)
+.options klu bypass=0
 .tran 50n 1040u
 .control
 set num_threads=1

@@ -175,3 +175,11 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   so that the kit's mismatch term sees the whole device), 36 devices, and the macro's configuration
   simulates that netlist (`ota_ac` at tt_1v80_27: 79.49 dB against 79.41 dB from signoff's own
   extraction).
+- **The held-droop figure changed from run to run** (0.11, 0.24 and 0.40 LSB at ff_1v98_85 for the
+  same commit; one CI run failed row `hold_droop` on 0.40). Cause: `bypass=1` in `droop`: a device
+  whose terminals have barely moved is not evaluated again, and the charge it should have moved is
+  lost or gained on the floating summing nodes at each timepoint, a random walk of a few tenths of an
+  LSB over 896 us, larger with shorter steps (0.59 LSB with a 10 ns step bound). Without bypass the
+  figure holds still: 0.2247 LSB with the default tolerances, 0.2285 LSB with reltol 1e-5, vntol
+  1e-8, abstol 1e-15, chgtol 1e-16 (runs of the droop deck at ff_1v98_85, here). Fix: `droop` runs
+  without bypass (184 s instead of 148 s); the benches that hold a node for a frame or less keep it.
