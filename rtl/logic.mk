@@ -7,8 +7,10 @@ LOGIC_SHIM_SOURCE ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngs
 LOGIC_JOBS        ?= 2
 NGSPICE           ?= ngspice
 VERILATOR         ?= verilator
+IVERILOG          ?= iverilog
+VVP               ?= vvp
 
-.PHONY: cosim logic-bench logic-lint
+.PHONY: cosim logic-bench logic-lint reset-bench
 
 cosim: $(LOGIC_COSIM_DIR)/yucca_cosim.so $(LOGIC_COSIM_DIR)/cal_cosim.so $(LOGIC_COSIM_DIR)/wake_cosim.so \
   $(LOGIC_COSIM_DIR)/hold_cosim.so
@@ -47,6 +49,16 @@ $(LOGIC_BENCH_DIR)/logic_tb: benches/logic_tb.sv $(LOGIC_RTL)
 
 logic-bench: $(LOGIC_BENCH_DIR)/logic_tb
 	$(LOGIC_BENCH_DIR)/logic_tb +verilator+quiet
+
+# RESET TEST
+# Icarus, not Verilator: x and z are kept, so an output that reset leaves unknown shows as such
+$(LOGIC_BENCH_DIR)/reset_tb: benches/reset_tb.sv $(LOGIC_RTL)
+	mkdir -p $(LOGIC_BENCH_DIR)
+	$(IVERILOG) -g2012 -o $@ benches/reset_tb.sv $(LOGIC_RTL) > $(LOGIC_BENCH_DIR)/iverilog.log 2>&1 \
+	  || (tail -30 $(LOGIC_BENCH_DIR)/iverilog.log; false)
+
+reset-bench: $(LOGIC_BENCH_DIR)/reset_tb
+	$(VVP) -n $(LOGIC_BENCH_DIR)/reset_tb
 
 logic-lint:
 	$(VERILATOR) --lint-only -Wall --top-module yucca_cosim rtl/yucca_cosim.sv $(LOGIC_RTL)

@@ -51,6 +51,7 @@ over the five locked corners (tt_1v80_27, ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_
 | power-down analog current (200 nA) | 6.4 nA worst (ff_1v98_85) | `pd` |
 | active current, analog plus logic (80 uA, typical) | not judged yet: analog part 53.6 uA at tt_1v80_27 while calibrating | `active`, `cal` |
 | INL (1 LSB), model agreement (0.5 LSB) | not built yet (the Python model) | `model` |
+| logic's outputs unknown after reset, Icarus (0) | 0 of 28 output bits | `reset` |
 | amplifier's DC gain over the swing (project row, 74 dB) | 75.2 dB worst (ss_1v62_85) | `ota_ac` |
 | phase margins: hold, reset, common mode (60 deg) | 96.2, 62.2, 90.3 deg worst | `ota_ac` |
 | held droop over a refresh period, one node alone (project row, 0.25 LSB) | 0.23 LSB at ff_1v98_85 over 896 us | `droop` |
@@ -93,6 +94,7 @@ Two commands set up and run everything on a fresh machine with ngspice, Verilato
 | `make test` | what CI runs: `signoff run` on every configuration in `signoff/` |
 | `make cosim` | builds build/cosim/*.so for d_cosim with ngspice's vlnggen |
 | `make logic-bench` | the logic's self-checking Verilator bench |
+| `make reset-bench` | the logic's reset test in Icarus: output bits left at x or z after reset |
 | `make model`, `make sweep-inl` | not built yet; they stop with a message (listed in `signoff/pending`) |
 
 ## Sign-off
