@@ -36,16 +36,18 @@ Magic (15,640 um2 in four cells, `doc/core_layout.png`) and simulated from their
 ## Results
 
 All figures below come from one run: `.ci/run` (`signoff run` on every configuration) on a clean
-clone of commit 1e640b9, on this project's 8-core machine with other work beside it, 19 minutes
-40 seconds and 145 core-minutes (each `cal` run 7.5 to 9.2 minutes). The OTA, CMFB, hold switches
+clone of commit f6127a7, on this project's 8-core machine with other work beside it, 18 minutes
+31 seconds and 123 core-minutes (each `cal` run 7.2 to 8.4 minutes). Figures of the benches that run
+with `bypass=1` moved between this run and one of the same decks before it, by up to 0.07 LSB
+(step error at tt_1v80_27: 0.27 there, 0.20 here); see the closing notes. The OTA, CMFB, hold switches
 and RC pair are simulated from their C-only extraction, the other blocks from schematics; "worst" is
 over the five locked corners (tt_1v80_27, ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0).
 
 | row (limit) | figure | bench |
 |---|---|---|
 | held output noise, 1 Hz to 1 MHz, estimate, extracted (150 uVrms) | 82.3 uVrms worst (ff_1v98_85), 58.0 best | `hold_noise` |
-| step error at the calibration pair (1 LSB) | 0.32 LSB worst (ff_1v98_0), 0.27 at tt_1v80_27 | `cal` |
-| eight-code ramp against its end line (1 LSB) | 0.54 LSB worst (ss_1v62_0), 0.44 at tt_1v80_27 | `cal` |
+| step error at the calibration pair (1 LSB) | 0.32 LSB worst (ff_1v98_0), 0.20 at tt_1v80_27 | `cal` |
+| eight-code ramp against its end line (1 LSB) | 0.48 LSB worst (ss_1v62_0), 0.42 at tt_1v80_27 | `cal` |
 | settling to 0.5 LSB after a full-scale step, extracted (2 us) | 1.03 us worst (ss_1v62_0) | `settle` |
 | wake-up to 0.5 LSB (30 us) | 25.3 us worst (ss_1v62_0), with radix 1.65 (M = 18) | `wake` |
 | power-down analog current (200 nA) | 6.4 nA worst (ff_1v98_85) | `pd` |
@@ -56,11 +58,11 @@ over the five locked corners (tt_1v80_27, ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_
 | phase margins: hold, reset, common mode (60 deg) | 96.2, 62.2, 90.3 deg worst | `ota_ac` |
 | held droop over a refresh period, one node alone (project row, 0.25 LSB) | 0.23 LSB at ff_1v98_85 over 896 us | `droop` |
 | refresh spur on the floating loads (project row, 0.25 LSB) | 0.23 LSB at ff_1v98_85, once every 896 us (1.12 kHz) | `droop` |
-| held common mode against the references' mean (project row, 10 mV) | 5.3 mV worst (ss_1v62_85), references at 1.20 and 0.30 V | `vcm` |
+| held common mode against the references' mean (project row, 10 mV) | 5.0 mV worst (ss_1v62_85), references at 1.20 and 0.30 V | `vcm` |
 | summing nodes from either rail after release (project row, 0.1 V) | 0.22 V worst (`wake`, ff_1v98_85) | `wake`, `settle` |
-| step error, 4 mismatch samples (1 LSB) | 0.24 LSB worst | `cal` |
+| step error, 4 mismatch samples (1 LSB) | 0.23 LSB worst | `cal` |
 | comparator residual offset after auto-zero, 30 samples (0.25 mV) | 0.066 mV worst | `cmp_offset` |
-| radix difference of the halves, 30 samples, 3 sigma (0.024) | 0.0035 | `rc_tau` |
+| radix difference of the halves, 30 samples, 3 sigma (0.024) | 0.0036 | `rc_tau` |
 | output offset before trim, 30 samples (reported) | sigma 0.11 mV (20 ns steps, which moved a held code by up to 0.7 mV against 5 ns in some samples of a separate run); -0.84 mV at tt_1v80_27 without mismatch | `offset`, `cal` |
 | power-down current, 30 samples (200 nA) | 0.65 nA worst | `pd` |
 
