@@ -39,7 +39,7 @@ All figures below come from one run: `.ci/run` (`signoff run` on every configura
 clone of commit f6127a7, on this project's 8-core machine with other work beside it, 18 minutes
 31 seconds and 123 core-minutes (each `cal` run 7.2 to 8.4 minutes). Figures of the benches that run
 with `bypass=1` moved between this run and one of the same decks before it, by up to 0.07 LSB
-(step error at tt_1v80_27: 0.27 there, 0.20 here); see the closing notes. The OTA, CMFB, hold switches
+(step error at tt_1v80_27: 0.27 there, 0.20 here); see `doc/failures.md`. The OTA, CMFB, hold switches
 and RC pair are simulated from their C-only extraction, the other blocks from schematics; "worst" is
 over the five locked corners (tt_1v80_27, ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0).
 

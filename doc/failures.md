@@ -183,3 +183,10 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   figure holds still: 0.2247 LSB with the default tolerances, 0.2285 LSB with reltol 1e-5, vntol
   1e-8, abstol 1e-15, chgtol 1e-16 (runs of the droop deck at ff_1v98_85, here). Fix: `droop` runs
   without bypass (184 s instead of 148 s); the benches that hold a node for a frame or less keep it.
+- **Open: figures of the `bypass=1` benches move between runs of the same deck.** Two clean-clone CI
+  runs (commits 1e640b9 and f6127a7, no circuit or deck changed between them) printed a step error of
+  0.27 and 0.20 LSB at tt_1v80_27, ramps of 0.54 and 0.48 LSB at ss_1v62_0, held common modes of 5.3
+  and 5.0 mV (`vcm`) and power-down currents of 0.62 and 0.65 nA (`pd`, tt_1v80_27). The same
+  `droop` deck run twice by hand gave one figure both times, but another under `signoff sim`. Cause
+  not found yet; `droop` showed that bypass lets charge walk on floating nodes. Next: run `cal` at
+  one corner with and without bypass twice each, and keep bypass only where the figures hold still.
