@@ -1,13 +1,15 @@
 CONFIG := signoff/yucca.toml
 CORNER ?= tt_1v80_27
 MAGIC  ?= magic
+# the system's Python, where .ci/run installs numpy, scipy and matplotlib from Debian's packages
+PYTHON ?= /usr/bin/python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the drawn core: each cell has its script under layout/ and its configuration of kind analog
 CORE_CELLS := ota cmfb holdsw rc_pair
 CORE_GDS   := $(CORE_CELLS:%=build/layout/%.gds)
 
-.PHONY: all typ hold-noise wake layouts core crossings test model sweep-inl clean
+.PHONY: all typ hold-noise wake layouts core crossings test model-test model sweep-inl clean
 
 all: typ
 
@@ -57,7 +59,12 @@ crossings: layouts
 	  signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; done
 
 # TESTS
-test: cosim layouts
+# the INL, DNL and SNDR code against the transfers in tests/cases (ideal, bowed both ways, truncated,
+# garbled): a failing test stops make test
+model-test:
+	$(PYTHON) tests/test_linearity.py
+
+test: model-test cosim layouts
 	cat signoff/pending
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
