@@ -9,7 +9,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_CELLS := ota cmfb holdsw rc_pair
 CORE_GDS   := $(CORE_CELLS:%=build/layout/%.gds)
 
-.PHONY: all typ hold-noise wake layouts core crossings test model-test model sweep-inl clean
+.PHONY: all typ hold-noise wake layouts core crossings plots test model-test model sweep-inl clean
 
 all: typ
 
@@ -57,6 +57,16 @@ CROSSING_BENCHES := bias_start driver_ron rc_tau ota_ac holdsw_seq cmp_tb settle
 crossings: layouts
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; done
+
+# DATASHEET PLOTS
+# transistor curves at typical: each bench's deck as signoff ran it, run again with its curves written
+PLOT_CORNER := tt_1v80_27
+plots: cosim layouts
+	for bench in cal wake hold_noise; do \
+	  signoff sim $(CONFIG) $$bench --corner $(PLOT_CORNER) || exit 1; done
+	$(PYTHON) doc/plots/plots.py cal build/signoff/yucca.sim.cal/spec/cal/$(PLOT_CORNER)
+	$(PYTHON) doc/plots/plots.py wake build/signoff/yucca.sim.wake/spec/wake/$(PLOT_CORNER)
+	$(PYTHON) doc/plots/plots.py noise build/signoff/yucca.sim.hold_noise/spec/hold_noise/$(PLOT_CORNER)
 
 # TESTS
 # the INL, DNL and SNDR code against the transfers in tests/cases (ideal, bowed both ways, truncated,
