@@ -10,10 +10,10 @@ VERILATOR         ?= verilator
 IVERILOG          ?= iverilog
 VVP               ?= vvp
 
-.PHONY: cosim logic-bench logic-lint reset-bench
+.PHONY: cosim logic-bench logic-lint reset-bench bits-dump
 
 cosim: $(LOGIC_COSIM_DIR)/yucca_cosim.so $(LOGIC_COSIM_DIR)/cal_cosim.so $(LOGIC_COSIM_DIR)/wake_cosim.so \
-  $(LOGIC_COSIM_DIR)/hold_cosim.so
+  $(LOGIC_COSIM_DIR)/hold_cosim.so $(LOGIC_COSIM_DIR)/pair_cosim.so
 
 # COSIM LIBRARIES
 # vlnggen takes its C++ shim from ./src before its own. The copy made here has 64-bit bit masks:
@@ -39,6 +39,7 @@ $(eval $(call logic_cosim_library,yucca_cosim,rtl/yucca_cosim.sv))
 $(eval $(call logic_cosim_library,cal_cosim,benches/cal_stim.sv))
 $(eval $(call logic_cosim_library,wake_cosim,benches/wake_stim.sv))
 $(eval $(call logic_cosim_library,hold_cosim,benches/wake_stim.sv,-GSECOND=0))
+$(eval $(call logic_cosim_library,pair_cosim,benches/pair_stim.sv))
 
 # LOGIC BENCH
 $(LOGIC_BENCH_DIR)/logic_tb: benches/logic_tb.sv $(LOGIC_RTL)
@@ -59,6 +60,21 @@ $(LOGIC_BENCH_DIR)/reset_tb: benches/reset_tb.sv $(LOGIC_RTL)
 
 reset-bench: $(LOGIC_BENCH_DIR)/reset_tb
 	$(VVP) -n $(LOGIC_BENCH_DIR)/reset_tb
+
+# BIT DUMP
+# each code's frame at a few loaded radices, and the logic's own search against an ideal DAC, for the
+# model's tests; written to a temporary name first, so a stopped run leaves no partial dump
+$(LOGIC_BENCH_DIR)/bits_tb: tests/bits_tb.sv $(LOGIC_RTL)
+	mkdir -p $(LOGIC_BENCH_DIR)
+	$(IVERILOG) -g2012 -o $@ tests/bits_tb.sv $(LOGIC_RTL) > $(LOGIC_BENCH_DIR)/bits_iverilog.log 2>&1 \
+	  || (tail -30 $(LOGIC_BENCH_DIR)/bits_iverilog.log; false)
+
+$(LOGIC_BENCH_DIR)/bits.txt: $(LOGIC_BENCH_DIR)/bits_tb
+	rm -f $@ $@.part
+	$(VVP) -n $< +out=$@.part
+	mv $@.part $@
+
+bits-dump: $(LOGIC_BENCH_DIR)/bits.txt
 
 logic-lint:
 	$(VERILATOR) --lint-only -Wall --top-module yucca_cosim rtl/yucca_cosim.sv $(LOGIC_RTL)
