@@ -71,8 +71,10 @@ plots: cosim layouts
 # TESTS
 # the INL, DNL and SNDR code against the transfers in tests/cases (ideal, bowed both ways, truncated,
 # garbled): a failing test stops make test
-model-test:
+# the model's translation and search against the logic's own bit dump
+model-test: bits-dump
 	$(PYTHON) tests/test_linearity.py
+	$(PYTHON) tests/test_bits.py
 
 test: model-test cosim layouts
 	cat signoff/pending
@@ -80,9 +82,19 @@ test: model-test cosim layouts
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; done; exit $$status
 
-# NOT BUILT YET
-model sweep-inl:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# MODEL
+# the model fitted from the corner's own block runs, then the calibration pair in transistors at the
+# radix its search finds; the figures of the run are in build/signoff/yucca.sim.model/spec/values.csv
+MODEL_FIGURES := inl_lsb dnl_lsb sndr_db noise_uvrms step_error_lsb step_error_tr_lsb agree_lsb \
+  step_error_noisy_max_lsb inl_noisy_max_lsb
+model: cosim layouts
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	@for figure in $(MODEL_FIGURES); do \
+	  grep -h ",$$figure," build/signoff/yucca.sim.model/spec/values.csv | tail -1 || exit 1; done
+
+# the model at the five corners, with its own draws of the halves' radix mismatch (doc/sweep_inl.md)
+sweep-inl: cosim layouts
+	$(PYTHON) doc/sweep_inl.py
 
 clean:
 	rm -rf build
