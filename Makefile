@@ -84,13 +84,12 @@ test: model-test cosim layouts
 
 # MODEL
 # the model fitted from the corner's own block runs, then the calibration pair in transistors at the
-# radix its search finds; the figures of the run are in build/signoff/yucca.sim.model/spec/values.csv
-MODEL_FIGURES := inl_lsb dnl_lsb sndr_db noise_uvrms step_error_lsb step_error_tr_lsb agree_lsb \
-  step_error_noisy_max_lsb inl_noisy_max_lsb
+# radix its search finds; the bench's whole output is in its command.log
+MODEL_LOG     = build/signoff/yucca.sim.model/spec/model/$(CORNER)/command.log
+MODEL_FIGURES = inl_lsb|dnl_lsb|sndr_db|noise_uvrms|step_error_lsb|step_error_tr_lsb|agree_lsb
 model: cosim layouts
 	signoff sim $(CONFIG) model --corner $(CORNER)
-	@for figure in $(MODEL_FIGURES); do \
-	  grep -h ",$$figure," build/signoff/yucca.sim.model/spec/values.csv | tail -1 || exit 1; done
+	@grep -E '^($(MODEL_FIGURES)) = ' $(MODEL_LOG)
 
 # the model at the five corners, with its own draws of the halves' radix mismatch (doc/sweep_inl.md)
 sweep-inl: cosim layouts

@@ -42,7 +42,7 @@ EOF
 END=$(cd "$ROOT" && "$PYTHON" -m model.fit frames "$RUN" --vdd "$SIGNOFF_VDD") || fail "frames not written"
 for deck in relax ota comparator; do
     sed -e "s|SIGNOFF_HEADER|$SIGNOFF_HEADER|" -e "s|SIGNOFF_NETLIST|$SIGNOFF_NETLIST|" \
-        -e "s|FRAMES_END|$END|" "$ROOT/benches/model/$deck.spice" > "$RUN/$deck.sp"
+        -e "s|FRAMES_END|$END|" -e "s|PROJECT_ROOT|$ROOT|" "$ROOT/benches/model/$deck.spice" > "$RUN/$deck.sp"
     status=0
     (cd "$RUN" && ngspice -b "$deck.sp" > "$deck.log" 2>&1) || status=$?
     [ "$status" -eq 0 ] || fail "ngspice exited with $status on $deck at $SIGNOFF_CORNER (see $RUN/$deck.log)"

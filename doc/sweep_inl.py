@@ -8,12 +8,13 @@ samples give at tt_1v80_27 (`signoff sim signoff/yucca.toml rc_tau --corner tt_1
 equally between the halves, each draw calibrated with its own noise seed.
 """
 
-import csv
 import dataclasses
 import datetime
+import glob
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -40,15 +41,15 @@ def run(command):
 def corner_run(corner):
     """The model bench at one corner: its figures, fitted parameters and INL, or the failure."""
     done = run(["signoff", "sim", CONFIG, "model", "--corner", corner])
-    folder = os.path.join(ROOT, "build", "signoff", "yucca.sim.model", "spec", "model", corner, "model")
+    folder = os.path.join(ROOT, "build", "signoff", "yucca.sim.model", "spec", "model", corner)
     keep = os.path.join(OUT, corner)
     shutil.rmtree(keep, ignore_errors=True)
     if os.path.isdir(folder):
-        shutil.copytree(folder, keep)
-    figures = read_figures(corner)
+        shutil.copytree(folder, keep, ignore=shutil.ignore_patterns("*.spice", "relax_wave.txt", "pair_*"))
+    figures = read_figures(os.path.join(keep, "command.log"))
     try:
-        params = Params.from_json(os.path.join(keep, "params.json"))
-        with open(os.path.join(keep, "model_result.json")) as handle:
+        params = Params.from_json(os.path.join(keep, "model", "params.json"))
+        with open(os.path.join(keep, "model", "model_result.json")) as handle:
             result = json.load(handle)
     except (OSError, ValueError) as err:
         tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
@@ -58,30 +59,29 @@ def corner_run(corner):
     return {"corner": corner, "params": params, "result": result, "figures": figures, "failure": failure}
 
 
-def read_figures(corner):
-    path = os.path.join(ROOT, "build", "signoff", "yucca.sim.model", "spec", "values.csv")
+def read_figures(path):
+    """`name = number` lines of a log."""
     figures = {}
     if os.path.isfile(path):
-        with open(path, newline="") as handle:
-            for row in csv.DictReader(handle):
-                if row.get("corner") == corner and row.get("bench", "model") == "model":
-                    try:
-                        figures[row["figure"]] = float(row["value"])
-                    except (KeyError, ValueError):
-                        continue
+        with open(path) as handle:
+            for line in handle:
+                match = re.match(r"^([a-z0-9_]+) = ([-+0-9.eE]+)\s*$", line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
     return figures
 
 
 def radix_sigma():
     """Sigma of r0p - r0n over the rc_tau bench's mismatch samples at tt_1v80_27."""
     done = run(["signoff", "sim", CONFIG, "rc_tau", "--corner", "tt_1v80_27"])
-    path = os.path.join(ROOT, "build", "signoff", "yucca.sim.rc_tau", "spec", "values.csv")
+    pattern = os.path.join(ROOT, "build", "signoff", "yucca.sim.rc_tau", "spec", "rc_tau",
+                           "tt_1v80_27_sample_*", "run.log")
     values = []
-    if os.path.isfile(path):
-        with open(path, newline="") as handle:
-            for row in csv.DictReader(handle):
-                if row.get("figure") == "radix_diff":
-                    values.append(float(row["value"]))
+    for path in sorted(glob.glob(pattern)):
+        with open(path) as handle:
+            found = re.findall(r"^radix_diff\s*=\s*([-+0-9.eE]+)", handle.read(), re.MULTILINE)
+        if found:
+            values.append(float(found[-1]))
     if len(values) < 10:
         raise RuntimeError(f"rc_tau gave {len(values)} radix_diff samples: {done.stdout[-300:]}")
     return float(np.std(values, ddof=1)), len(values)

@@ -7,20 +7,20 @@ from . import dac
 from .params import Params
 
 # FRAMES
-# first cycle first: runs of five for the time constants, alternating bits for the fast mode at every
-# edge, and last bits at either level from cap voltages across the range, for the map through T_del
+# first cycle first: runs of five for the time constants and the fast mode at their edges, and last
+# bits at either level from cap voltages across the range, for the map through T_del. Twelve bits
+# settle each half's own start (r0^-12 < 0.01 %) and keep the whole-macro run short
 FRAMES = [
-    "1111100000111110000011",
-    "0101010101010101010101",
-    "1100100011110101100010",
-    "0000000000000000000001",
-    "1111111111111111111110",
-    "1111111111111111111111",
-    "0000000000000000000000",
-    "0110110110110110110100",
+    "111110000011",
+    "110010001110",
+    "000000000001",
+    "111111111110",
+    "111111111111",
+    "000000000000",
 ]
-FIRST_FRAME_US = 3.0
-FRAME_PERIOD_US = 26.0
+WAKE_FRAME_US = 5.0
+FIRST_FRAME_US = 31.0
+FRAME_PERIOD_US = 16.0
 EDGE_NS = 2.0
 RELEASE_US = 1.0
 
@@ -34,9 +34,13 @@ def frames_end_us():
 
 
 def write_frames(path, vdd):
-    """relax_frames.txt: time, pd, conv, drven, bitp, bitn, each control on the clock's rising edge."""
-    rows = [(0.0, (1, 0, 0, 0, 0))]
-    state = (1, 0, 0, 0, 0)
+    """relax_frames.txt: time, pd, conv, drven, keep, bitp, bitn, each on the clock's rising edge.
+
+    A wake frame of code 0 with the output switches closed comes first, as the logic starts after
+    power-down; the fitted frames follow it.
+    """
+    rows = [(0.0, (1, 0, 0, 0, 0, 0))]
+    state = (1, 0, 0, 0, 0, 0)
 
     def change(time_us, new):
         nonlocal state
@@ -44,14 +48,15 @@ def write_frames(path, vdd):
         rows.append((time_us + EDGE_NS * 1e-3, new))
         state = new
 
-    change(RELEASE_US, (0, 0, 0, 0, 0))
-    for index, frame in enumerate(FRAMES):
-        start = frame_start_us(index)
-        change(start, (0, 1, 0, 0, 0))
+    change(RELEASE_US, (0, 0, 0, 0, 0, 0))
+    frames = [(WAKE_FRAME_US, "0" * len(FRAMES[0]), 1)]
+    frames += [(frame_start_us(index), frame, 0) for index, frame in enumerate(FRAMES)]
+    for start, frame, keep in frames:
+        change(start, (0, 1, 0, keep, 0, 0))
         for cycle, bit in enumerate(frame):
             bit = int(bit)
-            change(start + 1 + cycle, (0, 1, 1, bit, 1 - bit))
-        change(start + 1 + len(frame), (0, 0, 0, 0, 0))
+            change(start + 1 + cycle, (0, 1, 1, keep, bit, 1 - bit))
+        change(start + 1 + len(frame), (0, 0, 0, 0, 0, 0))
     rows.append((frames_end_us(), state))
     with open(path, "w") as handle:
         for time_us, levels in rows:
@@ -85,6 +90,8 @@ def frame_timing(wave, vdd):
     tdel_rise = crossings(wave["time_us"], wave["tdel"], half, True)
     tdel_fall = crossings(wave["time_us"], wave["tdel"], half, False)
     rst_fall = crossings(wave["time_us"], wave["rst"], half, False)
+    tdel_rise = tdel_rise[tdel_rise > FIRST_FRAME_US]
+    tdel_fall = tdel_fall[tdel_fall > FIRST_FRAME_US]
     rst_fall = rst_fall[rst_fall > FIRST_FRAME_US]
     if not (tdel_rise.size == tdel_fall.size == rst_fall.size == len(FRAMES)):
         raise ValueError(f"expected {len(FRAMES)} frames, found T_del {tdel_rise.size}/{tdel_fall.size} "

@@ -1,6 +1,7 @@
-* model fit: both relaxation halves through stored frames, drivers, hold sequencer and switches
+* model fit: both relaxation halves in the analog top through stored frames, the comparator idle
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
+.include PROJECT_ROOT/analog/yucca_dac.spice
 
 * SUPPLIES AND REFERENCES
 VDDA vdda 0 {vdd}
@@ -9,32 +10,27 @@ VREFL refl 0 0.36
 RREFH refh vrefh 100
 RREFL refl vrefl 100
 
-* AMPLIFIER STAND-IN
-* the amplifier's outputs at VCM: in reset each summing node sits on the opposite output through its
-* reset switch, and in hold each top plate on its own output through the flip switch
-VOAP oap 0 0.8
-VOAN oan 0 0.8
-
 * FRAMES
-* relax_frames.txt (written by model/fit.py): time, pd, conv, drven, bitp, bitn at VDDD levels; every
-* control changes on the clock's rising edge, as the logic's outputs do
-AFRAMES [pd_s conv_s drven_s bitp_s bitn_s] frames
-.model frames filesource (file="relax_frames.txt" amploffset=[0 0 0 0 0] amplscale=[1 1 1 1 1]
+* relax_frames.txt (written by model/fit.py): time, pd, conv, drven, keep, bitp, bitn at VDDD levels;
+* a wake frame first, then the frames that the fit reads. Every control changes on the clock's rising
+* edge, as the logic's outputs do
+VCLK clk_s 0 pulse(0 {vddd} 0 2n 2n 0.498u 1u)
+RCLK clk_s clk 200
+AFRAMES [pd_s conv_s drven_s keep_s bitp_s bitn_s] frames
+.model frames filesource (file="relax_frames.txt" amploffset=[0 0 0 0 0 0] amplscale=[1 1 1 1 1 1]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
 RPD pd_s pd 200
 RCONV conv_s conv 200
 RDRV drven_s drven 200
+RKEEP keep_s keep 200
 RBITP bitp_s bitp 200
 RBITN bitn_s bitn 200
-VKEEP keep 0 0
+VAZ az 0 0
+VLATCH latch 0 0
+VBUSY busy 0 0
 
-* DRIVERS, RC PAIR, SEQUENCER AND SWITCHES
-* joined as in the analog top: the p half's bottom plate on sumn, the n half's on sump
-XDRVP vdda 0 vrefh vrefl bitp drven tdel pd drvp driver
-XDRVN vdda 0 vrefh vrefl bitn drven tdel pd drvn driver
-XRC 0 drvp topp sumn drvn topn sump rc_pair
-XSEQ vdda 0 conv drven keep pd tdel rst rstb flip flipb outsw outb strong strongb pdb holdseq
-XHSW vdda 0 topp topn sump sumn oap oan outp outn rst rstb flip flipb outsw outb strong strongb pd pdb holdsw
+* MACRO AND LOADS
+XDAC vdda 0 vrefh vrefl outp outn pd clk bitp bitn drven conv keep az latch busy cmp yucca_dac
 CLP outp 0 5p
 CLN outn 0 5p
 
@@ -51,14 +47,14 @@ XCAPS 0 cdrvp ctopp cbotp cdrvn ctopn cbotn rc_pair
 .tran 5n FRAMES_END 0 5n
 .control
 set num_threads=1
-save v(topp) v(sumn) v(topn) v(sump) v(rst) v(tdel) v(conv)
+save v(xdac.topp) v(xdac.sumn) v(xdac.topn) v(xdac.sump) v(xdac.rst) v(xdac.tdel) v(conv)
 run
-linearize v(topp) v(sumn) v(topn) v(sump) v(rst) v(tdel) v(conv)
-let cap_p = v(topp) - v(sumn)
-let cap_n = v(topn) - v(sump)
+linearize v(xdac.topp) v(xdac.sumn) v(xdac.topn) v(xdac.sump) v(xdac.rst) v(xdac.tdel) v(conv)
+let cap_p = v(xdac.topp) - v(xdac.sumn)
+let cap_n = v(xdac.topn) - v(xdac.sump)
 set wr_singlescale
 set wr_vecnames
-wrdata relax_wave.txt cap_p cap_n v(rst) v(tdel) v(conv)
+wrdata relax_wave.txt cap_p cap_n v(xdac.rst) v(xdac.tdel) v(conv)
 
 save all
 ac lin 1 1k 1k
