@@ -12,6 +12,7 @@ CORE_GDS   := $(CORE_CELLS:%=build/layout/%.gds)
 all: typ
 
 include rtl/logic.mk
+include flow/flow.mk
 
 # MAIN JOB
 typ: cosim layouts
@@ -57,7 +58,7 @@ crossings: layouts
 	  signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; done
 
 # TESTS
-test: cosim layouts
+test: cosim layouts flow
 	cat signoff/pending
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -1,4 +1,7 @@
 * analog supply current over calibration and over the ramp, stored bit patterns
+* run by benches/active.sh, which fills in the corner's header, the cells and the project's root
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 .include $ROOT/analog/yucca_dac.spice
 
 * SUPPLIES AND REFERENCES

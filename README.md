@@ -75,11 +75,11 @@ listed in `signoff/pending`; design failures are in `doc/failures.md` and the re
 
 ## Commands
 
-Two commands set up and run everything on a fresh machine with ngspice, Verilator, Magic and
-`signoff` on the PATH:
+Two commands set up and run everything on a fresh machine with ngspice, Verilator, Icarus, Yosys,
+OpenROAD (its stock flow under `FLOW_HOME`), Magic and `signoff` on the PATH:
 
     make typ      # the main job: the whole macro at typical (power-up, bias start-up, calibration, ramp)
-    make test     # the tests: draws the core, builds the logic's cosim libraries, then signoff run on each configuration
+    make test     # the tests: draws the core, builds the logic's cosim libraries and its flow, then signoff run on each configuration
 
 `.ci/run` installs the Debian packages the build uses and calls `make test`.
 
@@ -93,10 +93,12 @@ Two commands set up and run everything on a fresh machine with ngspice, Verilato
 | `make core` | draws the OTA, CMFB, hold switches and RC pair with Magic, runs each block's configuration (DRC, LVS, C-only extraction, its own row), then `hold_noise` and `settle` on the extracted core at `CORNER` |
 | `make layouts` | only draws the core's cells (build/layout) and the merged-finger extraction of the OTA (build/extracted) |
 | `make crossings` | each block's shortest bench at the four crossings of the ranges (`doc/crossings.md`), outside CI |
-| `make test` | what CI runs: `signoff run` on every configuration in `signoff/` |
+| `make test` | what CI runs: the logic's flow, then `signoff run` on every configuration in `signoff/` |
 | `make cosim` | builds build/cosim/*.so for d_cosim with ngspice's vlnggen |
 | `make logic-bench` | the logic's self-checking Verilator bench |
 | `make reset-bench` | the logic's reset test in Icarus: output bits left at x or z after reset |
+| `make flow` | the logic through the kit's stock OpenROAD flow (sky130hd), RTL to the routed database under build/flow |
+| `make flow-check` | bench `flow`: setup slack at the slow corner, hold slack at the fast corner (5% derate), violations, cells and area of the routed logic |
 | `make model`, `make sweep-inl` | not built yet; they stop with a message (listed in `signoff/pending`) |
 
 ## Sign-off
@@ -122,6 +124,7 @@ the macro's run ends `SIGNOFF OPEN`.
 | `analog/` | one subcircuit a block (bias, driver, rc_pair, ota, cmfb and cmfb_phase, holdsw and holdseq, comparator) and the analog top `yucca_dac.spice` |
 | `layout/` | one Magic Tcl script a drawn block, and the OTA's merged-finger extraction |
 | `rtl/` | the logic and its cosim top |
+| `flow/` | the logic's flow configuration, constraints, the script that runs the stock flow and the one that checks its result |
 | `benches/` | ngspice decks, the logic's bench, the cosim stimulus tops and the crossings' configuration |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `tests/faults/` | planted faults (each a patch that says so in its first lines) |

@@ -151,6 +151,11 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   takes that edge.
 - **Stock synthesis stalled on a 24 x 20 multiplier.** Fix: two exact 24 x 10 halves; 4,131 sky130hd
   cells.
+- **Hold repair in the flow ran out of buffers.** The first constraints put the 1 ns clock uncertainty
+  on hold as well as setup, so every register-to-register path missed hold by about 0.6 ns at the
+  fast corner, and repair after clock-tree synthesis stopped at its buffer limit (RSZ-0060) after
+  1,141 delay cells. Fix: the uncertainty applies to setup only. Hold is covered by the 5% derate of
+  `flow/check.sh` and a 0.1 ns repair margin, and the flow now adds one hold buffer (`make flow`).
 
 ## Simulation
 
