@@ -19,8 +19,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# a site of padding each side eases pin access: detailed routing took 5.8 min without it, 2.8 with it
+export CORE_UTILIZATION                   = 35
+export PLACE_DENSITY                      = 0.55
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # RUN
 export NUM_CORES = 2
