@@ -155,13 +155,13 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   on hold as well as setup, so every register-to-register path missed hold by about 0.6 ns at the
   fast corner, and repair after clock-tree synthesis stopped at its buffer limit (RSZ-0060) after
   1,141 delay cells. Fix: the uncertainty applies to setup only. Hold is covered by the 5% derate of
-  `flow/check.sh` and a 0.1 ns repair margin, and the flow now adds one hold buffer (`make flow`).
+  `flow/check.sh` and a 0.1 ns repair margin, and the flow now adds 28 hold buffers (`make flow`).
 - **The routed logic drew 25.1 uA at 1 MHz**, against a budget of 10 uA, and left the active current at
   78.6 uA of its 80 uA (`active` at tt_1v80_27, calibration window). The clock tree of the stock flow
-  was built of clkbuf_16 cells, which took 19.3 of the logic's 43.5 uW in the first layout. Fix: clkbuf_2 and clkbuf_4 for the
-  tree, with up to 20 sinks a cluster. The logic now draws 18.4 uA and the macro 71.9 uA. Most of the
-  remainder is the internal power of the 433 registers at every clock edge, which only clock gating
-  in the RTL would cut.
+  was built of clkbuf_16 cells, which took 19.3 of the logic's 43.5 uW in the first layout. Fix:
+  clkbuf_2 and clkbuf_4 for the tree, with up to 20 sinks a cluster. The logic now draws 18.4 uA and
+  the macro 71.9 uA. Most of the remainder is the internal power of the 433 registers at every clock
+  edge, which only clock gating in the RTL would cut.
 
 ## Simulation
 
