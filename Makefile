@@ -14,6 +14,7 @@ CORE_GDS   := $(CORE_CELLS:%=build/layout/%.gds)
 all: typ
 
 include rtl/logic.mk
+include flow/flow.mk
 
 # MAIN JOB
 typ: cosim layouts
@@ -76,7 +77,7 @@ model-test: bits-dump
 	$(PYTHON) tests/test_linearity.py
 	$(PYTHON) tests/test_bits.py
 
-test: model-test cosim layouts
+test: model-test cosim layouts flow
 	cat signoff/pending
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
