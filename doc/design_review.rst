@@ -137,6 +137,7 @@ Cases from the second review of the plan
    * - P2
      - the active-current bench cannot see the logic's current
      - serious
-     - not built yet: ``active`` becomes a command bench that adds the routed logic's power from a
-       switching-activity run
-     - listed in ``signoff/pending`` (``yucca:spec:active_current``)
+     - ``active`` is a command bench (``benches/active.sh``): the analog deck's current over
+       calibration and over the ramp, plus the routed logic's power at 1 MHz from OpenSTA on the
+       routed netlist with a VCD of a gate-level simulation through a whole calibration and the ramp
+     - row ``active_current`` (``active.i_total_ua``, tt_1v80_27)
