@@ -93,13 +93,17 @@ OpenROAD (its stock flow under `FLOW_HOME`), Magic and `signoff` on the PATH:
 | `make core` | draws the OTA, CMFB, hold switches and RC pair with Magic, runs each block's configuration (DRC, LVS, C-only extraction, its own row), then `hold_noise` and `settle` on the extracted core at `CORNER` |
 | `make layouts` | only draws the core's cells (build/layout) and the merged-finger extraction of the OTA (build/extracted) |
 | `make crossings` | each block's shortest bench at the four crossings of the ranges (`doc/crossings.md`), outside CI |
-| `make test` | what CI runs: the logic's flow, then `signoff run` on every configuration in `signoff/` |
+| `make test` | what CI runs: the model's code tests, the logic's flow, then `signoff run` on every configuration in `signoff/` |
 | `make cosim` | builds build/cosim/*.so for d_cosim with ngspice's vlnggen |
 | `make logic-bench` | the logic's self-checking Verilator bench |
 | `make reset-bench` | the logic's reset test in Icarus: output bits left at x or z after reset |
 | `make flow` | the logic through the kit's stock OpenROAD flow (sky130hd), RTL to the routed database under build/flow |
 | `make flow-check` | bench `flow`: setup slack at the slow corner, hold slack at the fast corner (5% derate), violations, cells and area of the routed logic |
-| `make model`, `make sweep-inl` | not built yet; they stop with a message (listed in `signoff/pending`) |
+| `make model CORNER=...` | bench `model` at one corner: fits the Python model from that corner's block runs, calibrates it with the logic's search, holds the calibration pair in transistors at the radix found, and prints INL, DNL, SNDR, noise and agreement |
+| `make sweep-inl` | the long linearity sweep: the model at all five corners and over mismatch draws, into `doc/sweep_inl.md` and `doc/sweep_inl.png` |
+| `make model-test` | the INL, DNL and SNDR code against `tests/cases/` (ideal, bowed in both orders, truncated, garbled) and the model's bits and search against the logic's own (`make bits-dump`) |
+| `make bits-dump` | each code's frame at five loaded radices and the logic's search against an ideal DAC, in build/logic/bits.txt (Icarus) |
+| `make plots` | the datasheet's transistor curves at typical (`doc/cal_ramp.png`, `doc/wake.png`, `doc/hold_noise.png`) |
 
 ## Sign-off
 
@@ -127,5 +131,6 @@ the macro's run ends `SIGNOFF OPEN`.
 | `flow/` | the logic's flow configuration, constraints, the script that runs the stock flow and the one that checks its result |
 | `benches/` | ngspice decks, the logic's bench, the cosim stimulus tops and the crossings' configuration |
 | `signoff/` | configurations, the locked limits and `pending` |
-| `tests/faults/` | planted faults (each a patch that says so in its first lines) |
-| `doc/` | `design_review.rst` (the review record), `failures.md` (design failures met), `crossings.md`, the core's picture and the scripts that make the figures of these notes |
+| `model/` | the Python model: parameters, the logic's fixed-point arithmetic, both relaxation halves, the fit, the calibration and the INL, DNL and SNDR code |
+| `tests/` | planted faults (`faults/`), the model's test transfers (`cases/`) and its tests |
+| `doc/` | `datasheet.md`, `design_review.rst` (the review record), `failures.md` (design failures met), `crossings.md`, the core's picture and the scripts that make the figures of these notes |
