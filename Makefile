@@ -77,11 +77,17 @@ model-test: bits-dump
 	$(PYTHON) tests/test_linearity.py
 	$(PYTHON) tests/test_bits.py
 
-test: model-test cosim layouts flow
+# the logic's flow (two threads, about 6 minutes) runs beside the drawn blocks' configurations, which
+# do not read it; the macro's configuration, whose benches flow and active read it, waits for it
+test: model-test cosim layouts
 	cat signoff/pending
+	mkdir -p build
+	$(MAKE) flow > build/flow.log 2>&1 & flow=$$!; \
 	status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; done; exit $$status
+	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+	  signoff run $$config || status=1; done; \
+	wait $$flow || { tail -30 build/flow.log; echo "make flow failed (build/flow.log)"; status=1; }; \
+	signoff run $(CONFIG) || status=1; exit $$status
 
 # MODEL
 # the model fitted from the corner's own block runs, then the calibration pair in transistors at the
