@@ -28,7 +28,10 @@ XDAC vdda 0 vrefh vrefl outp outn pd clk bitp bitn drven conv keep az latch busy
 CLP outp 0 5p
 CLN outn 0 5p
 
-.options klu bypass=1
+* no bypass: with it the current moved by 1.7 % with the order in which the amplifier's extraction
+* lists its caps, which changes with every extraction; without, by 3 ppm, at 1.1 times the time
+* (doc/failures.md)
+.options klu bypass=0
 .tran 10n 60u
 .control
 set num_threads=1

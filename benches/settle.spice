@@ -16,7 +16,10 @@ XDAC vdda 0 vrefh vrefl outp outn pd clk bitp bitn drven conv keep az latch busy
 CLP outp 0 5p
 CLN outn 0 5p
 
-.options klu bypass=1
+* no bypass: with it the settling time moved by 8 ns with the order in which the amplifier's
+* extraction lists its caps, which changes with every extraction; without, by 0.1 ns, at 1.2 times
+* the time (doc/failures.md)
+.options klu bypass=0
 .tran 5n 75u
 .csparam vhalf = {vdd/2}
 .csparam vsup = {vdd}

@@ -17,7 +17,10 @@ XDAC vdda 0 vrefh vrefl outp outn pd clk bitp bitn drven conv keep az latch busy
 CLP outp 0 5p
 CLN outn 0 5p
 
-.options klu bypass=1
+* no bypass: with it the common-mode error moved by 0.11 mV with the order in which the amplifier's
+* extraction lists its caps, which changes with every extraction; without, it held to seven digits,
+* at 1.3 times the time (doc/failures.md)
+.options klu bypass=0
 .tran 20n 64u
 .control
 set num_threads=1

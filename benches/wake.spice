@@ -44,7 +44,10 @@ CLN outn 0 5p
 
 .csparam vsup = {vdd}
 .csparam vhalf = {vdd/2}
-.options klu bypass=1
+* no bypass: with it the wake time moved by 8 ns and the rail margin by 0.2 mV with the order in which
+* the amplifier's extraction lists its caps, which changes with every extraction; without, by 2.5 ns and
+* 6 uV, at 1.3 times the time (doc/failures.md)
+.options klu bypass=0
 .tran 20n 470u
 .control
 set num_threads=1

@@ -183,10 +183,68 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   figure holds still: 0.2247 LSB with the default tolerances, 0.2285 LSB with reltol 1e-5, vntol
   1e-8, abstol 1e-15, chgtol 1e-16 (runs of the droop deck at ff_1v98_85, here). Fix: `droop` runs
   without bypass (184 s instead of 148 s); the benches that hold a node for a frame or less keep it.
-- **Open: figures of the `bypass=1` benches move between runs of the same deck.** Two clean-clone CI
-  runs (commits 1e640b9 and f6127a7, no circuit or deck changed between them) printed a step error of
-  0.27 and 0.20 LSB at tt_1v80_27, ramps of 0.54 and 0.48 LSB at ss_1v62_0, held common modes of 5.3
-  and 5.0 mV (`vcm`) and power-down currents of 0.62 and 0.65 nA (`pd`, tt_1v80_27). The same
-  `droop` deck run twice by hand gave one figure both times, but another under `signoff sim`. Cause
-  not found yet; `droop` showed that bypass lets charge walk on floating nodes. Next: run `cal` at
-  one corner with and without bypass twice each, and keep bypass only where the figures hold still.
+- **Figures of the `bypass=1` benches moved between clean-clone runs of the same decks** (CI runs on
+  commits 1e640b9 and f6127a7: step error 0.27 and 0.20 LSB at tt_1v80_27, ramps of 0.54 and 0.48 LSB
+  at ss_1v62_0, held common modes of 5.3 and 5.0 mV in `vcm`, power-down currents of 0.62 and
+  0.65 nA in `pd`). Cause: Magic lists the amplifier's 196 parasitic caps in another order at every
+  extraction (four extractions of the same layout gave four files, with the same devices in the same
+  order and the same caps once sorted), so each clean clone loads the matrix in another order and
+  rounds differently. A run repeated on one extraction gives the same figures to the last digit,
+  with or without bypass; with `bypass=1`, a rounding difference decides whether a device is
+  evaluated again at a timepoint, and the run then takes a path that differs by far more than the
+  rounding. Fix: `settle`, `vcm`, `pd` and `wake` run without bypass, at 1.1 to 1.3 times the CPU
+  time. Over three extraction orders their judged figures then moved by 0.08 ns (settling), 2.5 ns
+  and 6 uV (wake time, rail margin), not in seven digits (common mode) and by 3 ppm (power-down
+  current), against 8 ns, 8 ns and 0.22 mV, 0.11 mV and 1.7 % with bypass (runs below). Figures
+  that no row judges move on both settings: `settle`'s step and offset by up to 95 and 44 uV without
+  bypass (44 and 16 uV with it), `wake`'s wake_0_us by 18 ns on both. `cal` keeps bypass
+  (next note); `active` keeps it too, for the bench's owner to decide.
+- **Open: `cal`'s step error moves by 0.05 LSB with the extraction order even without bypass.** With
+  bypass it read 0.18, 0.25 and 0.20 LSB on three extraction orders, without it 0.26, 0.31 and
+  0.26 LSB (runs below), at 1.4 times the CPU time; the ramp moved by 0.006 and 0.004 LSB. Without
+  bypass the held codes still move by up to 53 uV (v_pair_a), the order of the accuracy found for
+  `reltol=1e-4` (a ramp within 0.03 LSB, 47 uV, of one with 5 ns steps, in the note on held codes
+  above), and the step error takes the difference of two of them; on each extraction, bypass read
+  the step error 0.05 to 0.08 LSB lower than the run without it. Next: a tighter tolerance at the
+  calibration pair, or a fixed cap order after extraction, which would make clean clones agree but
+  only pick one point of the spread.
+
+Runs for the two notes above, all `signoff sim CONFIG BENCH --corner tt_1v80_27 --samples 0 -j 1
+--out ...` on the decks of commit 5afe4c5 (`--samples 0`: the mismatch rows of `cal` and `pd` were not
+run, nor any other corner). bypass 0 is the same deck with `bypass=0`; E0 is the extraction that `make layouts` made, E1 and
+E2 are `layout/extract.tcl` run again on the same layout, each given to signoff through a copy of
+`signoff/yucca.toml` that differs only in the deck or extraction path. CPU is user time, from
+`/usr/bin/time -v`; the runs went two at a time beside other work, the first two `cal` runs
+without bypass spent half their time beside two more of these runs, and the E1 `cal` run without
+bypass and the E2 runs of the short benches went beside a full CI run.
+
+| bench | bypass | extraction | figures | CPU s (wall) |
+|---|---|---|---|---|
+| cal | 1 | E0, twice | step_error_lsb 0.18235, ramp_err_lsb 0.40283, radix 1.60718, v_pair_a/b -198.8072/-197.5186 mV | 430, 423 (7:11, 7:04) |
+| cal | 1 | E1 | 0.25377, 0.40515, 1.60718, -198.8100/-197.6340 mV | 440 (7:21) |
+| cal | 1 | E2 | 0.19824, 0.40833, 1.60718, -198.8249/-197.5614 mV | 455 (7:36) |
+| cal | 0 | E0, twice | 0.25863, 0.41854, 1.60718, -198.7968/-197.6285 mV | 612, 607 (10:13, 10:08) |
+| cal | 0 | E1 | 0.30800, 0.41476, 1.60718, -198.7436/-197.6531 mV | 632 (10:35) |
+| cal | 0 | E2 | 0.26192, 0.41616, 1.60718, -198.7936/-197.6305 mV | 608 (10:10) |
+| settle | 1 | E0, twice | settle_us 0.80125, sum_margin_v 0.273165, step_v 1.613198, offset_mv -0.0918 | 44, 43 |
+| settle | 1 | E1 | 0.79450, 0.273165, 1.613242, -0.1074 | 43 |
+| settle | 0 | E0, twice | 0.794541, 0.272969, 1.613109, -0.1527 | 52, 55 |
+| settle | 0 | E1 | 0.794466, 0.272969, 1.613149, -0.1393 | 52 |
+| settle | 1 | E2 | 0.79311, 0.273157, 1.613211, -0.0948 | 52 |
+| settle | 0 | E2 | 0.794479, 0.272969, 1.613204, -0.1090 | 64 |
+| vcm | 1 | E0, twice | cm_err_mv 3.2502 (cm_0 0.7467498, cm_1023 0.7472103 V) | 24, 25 |
+| vcm | 1 | E1 | 3.1397 (0.7470899, 0.7468603 V) | 28 |
+| vcm | 1 | E2 | 3.2261 (0.7473632, 0.7467739 V) | 25 |
+| vcm | 0 | E0 twice, E1, E2 | 3.0178 (0.7469822, 0.7472883 V), all four | 32, 33, 34, 31 |
+| pd | 1 | E0, twice | i_vdda_na 0.6256962 | 17, 20 |
+| pd | 1 | E1 | 0.6361879 | 17 |
+| pd | 0 | E0, twice | 0.6435063 | 21, 19 |
+| pd | 0 | E1 | 0.6435044 | 18 |
+| pd | 1 | E2 | 0.6268793 | 16 |
+| pd | 0 | E2 | 0.6435062 | 19 |
+| wake | 1 | E0, twice | wake_us 25.11064, wake_0_us 25.11053, sum_margin_v 0.253920, v_before_0 -0.8067783 V | 131, 126 |
+| wake | 1 | E1 | 25.10373, 25.09239, 0.253700, -0.8067348 V | 138 |
+| wake | 0 | E0, twice | 25.11083, 25.10949, 0.254175, -0.8067801 V | 175, 171 |
+| wake | 0 | E1 | 25.11094, 25.09184, 0.254172, -0.8067815 V | 172 |
+| wake | 1 | E2 | 25.10258, 25.10014, 0.253900, -0.8067332 V | 142 |
+| wake | 0 | E2 | 25.11334, 25.09863, 0.254169, -0.8067715 V | 181 |
