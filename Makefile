@@ -39,11 +39,18 @@ build/layout/%.gds: layout/%.tcl
 
 # the amplifier's 384 fingers merged into 36 devices: mult carries the count into the kit's mismatch
 # term, which M alone would leave at one finger's sigma
+# Magic writes the parasitic caps in a different order on each extraction, which moved figures of the
+# bypass benches between clean clones (doc/failures.md): they are sorted and renumbered here, so every
+# clone simulates the same netlist
 build/extracted/%.spice: build/layout/%.gds layout/extract.tcl
 	mkdir -p build/extracted
 	CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
 	  > build/extracted/$*.log 2>&1 < /dev/null || (tail -20 build/extracted/$*.log; false)
-	sed 's/ M=\([0-9]*\)$$/ M=\1 mult=\1/' build/extracted/$*.merged.spice > $@
+	{ grep -v '^C[0-9]* \|^\.ends' build/extracted/$*.merged.spice; \
+	  grep '^C[0-9]* ' build/extracted/$*.merged.spice \
+	  | awk '{if ($$2 > $$3) {t = $$2; $$2 = $$3; $$3 = t}; $$1 = ""; print}' \
+	  | LC_ALL=C sort | awk '{print "C" NR-1 $$0}'; echo .ends; } \
+	  | sed 's/ M=\([0-9]*\)$$/ M=\1 mult=\1/' > $@
 
 core: layouts
 	for cell in $(CORE_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
