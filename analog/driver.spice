@@ -8,23 +8,35 @@ XIT1N tdelb TDEL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIP1P pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35
 XIP1N pdb PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
+* ENABLE DELAY
+* the logic drops DRV_EN and BIT on the edge that starts T_del, and TDEL reaches the low select seven
+* gates after that edge: a late enable lets the falling BIT hand a last bit at VREFH over to VREFL
+* through the bit's own path (as at any edge inside the frame), and keeps VREFL on for a last bit at
+* VREFL until TDEL holds it; without it VREFL came 0.4 to 0.55 ns late after a last bit at VREFH, and
+* left it about 0.2 mV high (doc/failures.md). Two L = 2 inverters, as the sequencer's non-overlap
+* delays: TDEL leads the late enable by 2 to 5 ns over corners (benches/handover.spice)
+XIE1P enlb DRV_EN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2
+XIE1N enlb DRV_EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2
+XIE2P enl enlb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2
+XIE2N enl enlb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2
+
 * HIGH SELECT
-* hselb = !(pdb & tdelb & DRV_EN & BIT), a four-input nand
+* hselb = !(pdb & tdelb & enl & BIT), a four-input nand (enl: DRV_EN made late)
 XH1P hselb pdb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35
 XH2P hselb tdelb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35
-XH3P hselb DRV_EN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35
+XH3P hselb enl VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35
 XH4P hselb BIT VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35
 XH1N hselb pdb h1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XH2N h1 tdelb h2 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XH3N h2 DRV_EN h3 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XH3N h2 enl h3 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XH4N h3 BIT VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 
 * LOW SELECT
-* lsel = PD | TDEL | DRV_EN & !BIT: in power-down VREFL holds the top plates, and through the closed
+* lsel = PD | TDEL | enl & !BIT: in power-down VREFL holds the top plates, and through the closed
 * flip and reset switches the summing nodes, at a level well inside the rails
-XL1P lx DRV_EN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35
+XL1P lx enl VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35
 XL2P lx bitb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35
-XL1N lx DRV_EN l1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XL1N lx enl l1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XL2N l1 bitb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XL3P lt tdelb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35
 XL4P lt lx VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35

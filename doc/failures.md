@@ -24,6 +24,28 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
 - **Bit-dependent on-resistance.** The first VREFL nfet (1/0.15) and VREFH pfet (6/0.15) differed by up
   to 0.8 kOhm at ss_1v62_85, which makes tau depend on the bit (8e-4 of R). Fix: 12/0.15 pfet and
   2/0.15 nfet, both near 0.6 kOhm, at most 0.29 kOhm apart over corners (`driver_ron`).
+- **A last bit at VREFH came out about 0.3 mV high a half, and bowed the INL.** The model fitted a
+  residue `last_high` of 0.30 and 0.31 mV (p, n) at tt_1v80_27 and 0.28 and 0.33 mV at ss_1v62_0; its
+  search absorbed it into r and left INL of 0.53 and 0.67 LSB (`model`). Cause: the logic drops
+  DRV_EN and BIT on the edge that starts T_del; DRV_EN took the driver's low select away at once,
+  while TDEL reached it only seven gates after the edge (three in the sequencer, four in the driver).
+  So a last bit at VREFH reached VREFL 1.38 ns after the edge against 0.97 ns at an edge inside the
+  frame (1.97 against 1.42 ns at ss_1v62_0), the driver open for 0.60 ns between (0.92 ns), and a last
+  bit at VREFL saw the driver open for 0.48 ns (0.68 ns). The later VREFL is the residue: 0.88 V for
+  0.4 ns over tau 2.1 us is 0.17 mV. Measured (`benches/handover.spice`, figure `edge_diff_p_mv`: a
+  last high bit less a last low one, T_del after the last edge, against the same difference for a
+  bit ended by an edge inside the frame): 0.215 mV at tt_1v80_27, 0.225 mV at ss_1v62_0.
+  Fix: the driver takes DRV_EN through two L = 2 inverters, so BIT alone hands a last high bit to
+  VREFL through the bit's own path, as at any edge, and TDEL holds VREFL before the late enable
+  leaves (by 3.0 ns at tt_1v80_27, 5.0 at ss_1v62_0, 1.95 at ff_1v98_0). The hand-over now reaches
+  VREFL 0.97 ns after the edge at tt_1v80_27 (1.43 ns at ss_1v62_0), as inside the frame, with no
+  open time after a low last bit; `edge_diff_p_mv` is -0.006 mV at tt_1v80_27, -0.005 at ss_1v62_0,
+  0.027 at ff_1v98_0. The model's `last_high` fell to 0.083 and 0.095 mV at tt_1v80_27 (0.059 and
+  0.116 at ss_1v62_0), INL to 0.375 LSB at tt_1v80_27 and 0.428 LSB at ss_1v62_0, agreement 0.050 and
+  0.011 LSB. Still open: the model keeps 0.06 to 0.12 mV of `last_high` that the deck does not find as
+  a hand-over unlike an edge inside the frame; with the term zeroed the INL is 0.18 LSB. After the
+  fix `settle` at tt_1v80_27 settles in 0.79 us (summing margin 0.27 V) and `pd` at ff_1v98_85 draws
+  6.5 nA (30 mismatch samples 6.3 to 7.5 nA).
 
 ## Output switches and the summing nodes
 
