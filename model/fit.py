@@ -9,6 +9,7 @@ run output, or a fit that fails, ends the command with a non-zero exit.
 """
 
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -23,6 +24,16 @@ from .params import Params
 
 LSB_V = 1.6 / 1024
 NOISY_RUNS = 100
+
+# BOUNDS OF THE FIT
+# the fitted halves against the transistor run at the frames' held samples: a step of the calibration
+# pair is the difference of two held frames, so a fit error of e moves the model's step error by up to
+# 2e; 0.1 LSB keeps that within 0.2 LSB, under half the agreement's 0.5 LSB, with the rest left for the
+# hold and the comparator. A well-read fit is under 0.03 LSB at every corner run so far
+FIT_BOUND_LSB = 0.1
+# T_del is known to the run's time step at its edges; the held samples may move by no more than this
+# over one such step (T_del enters the model through the fast mode's residue only)
+TDEL_STEP_BOUND_LSB = 0.01
 
 # SNDR
 # a full-scale coherent sine of 127 periods over 4096 samples (at one sample a refresh period of
@@ -71,7 +82,7 @@ def fitted_params(run, corner, vdd, temp):
 
     # RELAXATION HALVES
     wave = relax_fit.read_wave(os.path.join(run, "relax_wave.txt"))
-    fitted, tdel_ns, _ = relax_fit.fit(wave, vdd)
+    fitted, tdel_ns, tdel_step_ns, sampled, drift_lsb = relax_fit.fit(wave, vdd)
     relax_log = os.path.join(run, "relax.log")
     relax_text = read_log(relax_log)
     params.tdel_ns = tdel_ns
@@ -105,14 +116,21 @@ def fitted_params(run, corner, vdd, temp):
     params.cmp_offset_mv = echoed(cmp_text, "cmp_offset_mv", cmp_log)
     params.cmp_noise_uv = echoed(cmp_text, "cmp_noise_uv", cmp_log)
 
-    # the differential error of the fitted halves at the frames' samples
+    # the differential error of the fitted halves at the frames' held samples
     bits = np.array([[bit == "1" for bit in frame] for frame in relax_fit.FRAMES])
     model_held = dac.sample(params, "p", bits) - dac.sample(params, "n", ~bits)
-    rst_fall = relax_fit.frame_timing(wave, vdd)[2]
-    measured = (np.interp(rst_fall, wave["time_us"], wave["p"])
-                - np.interp(rst_fall, wave["time_us"], wave["n"]))
+    measured = sampled["p"] - sampled["n"]
     fit_error_lsb = float(np.max(np.abs(model_held - measured)) / LSB_V)
-    return params, fitted, fit_error_lsb
+
+    # what T_del's time step could move: the model's samples with T_del one step longer and shorter
+    moved = 0.0
+    for sign in (-1, 1):
+        other = dataclasses.replace(params, tdel_ns=tdel_ns + sign * tdel_step_ns)
+        other_held = dac.sample(other, "p", bits) - dac.sample(other, "n", ~bits)
+        moved = max(moved, float(np.max(np.abs(other_held - model_held)) / LSB_V))
+    figures = {"relax_fit_error_lsb": fit_error_lsb, "hold_drift_lsb": drift_lsb, "tdel_step_ns": tdel_step_ns,
+               "tdel_step_lsb": moved}
+    return params, fitted, figures
 
 
 def show(name, value, digits=4):
@@ -126,7 +144,7 @@ def command_frames(args):
 
 
 def command_fit(args):
-    params, fitted, fit_error_lsb = fitted_params(args.run, args.corner, args.vdd, args.temp)
+    params, fitted, figures = fitted_params(args.run, args.corner, args.vdd, args.temp)
     params.to_json(os.path.join(args.run, "params.json"))
     for line in params.describe():
         print(f"# {line}")
@@ -136,8 +154,11 @@ def command_fit(args):
     # FITTED TERMS
     show("r0p", params.radix("p", "high"))
     show("r0n", params.radix("n", "high"))
-    show("tdel_ns", params.tdel_ns, 1)
-    show("relax_fit_error_lsb", fit_error_lsb)
+    show("tdel_ns", params.tdel_ns, 2)
+    show("tdel_step_ns", figures["tdel_step_ns"], 2)
+    show("tdel_step_lsb", figures["tdel_step_lsb"])
+    show("relax_fit_error_lsb", figures["relax_fit_error_lsb"])
+    show("hold_drift_lsb", figures["hold_drift_lsb"])
     show("cmp_offset_mv", params.cmp_offset_mv)
 
     # CALIBRATED TRANSFER
@@ -189,6 +210,14 @@ def command_fit(args):
                    "dnl_lsb": result["dnl_lsb"], "inl": result["inl"].tolist(), "dnl": result["dnl"].tolist(),
                    "without": without}, handle)
         handle.write("\n")
+
+    # a fit outside its bounds fails the command, after its figures are out for the diagnosis
+    if figures["relax_fit_error_lsb"] > FIT_BOUND_LSB:
+        raise RunError(f"relax_fit_error_lsb {figures['relax_fit_error_lsb']:.4f} is over the fit's bound of "
+                       f"{FIT_BOUND_LSB} LSB: the fitted model does not reproduce the transistor run")
+    if figures["tdel_step_lsb"] > TDEL_STEP_BOUND_LSB:
+        raise RunError(f"T_del is known to {figures['tdel_step_ns']:.2f} ns, which moves the samples by "
+                       f"{figures['tdel_step_lsb']:.4f} LSB (bound {TDEL_STEP_BOUND_LSB})")
 
 
 def command_agree(args):

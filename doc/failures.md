@@ -163,6 +163,25 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   the macro 71.9 uA. Most of the remainder is the internal power of the 433 registers at every clock
   edge, which only clock gating in the RTL would cut.
 
+## Model
+
+- **The relaxation fit missed the transistor run by 1.36 LSB at tt_1v80_27, 37 C** (and 0.78 LSB at
+  ff_1v98_0), against 0.002 to 0.03 LSB at the other corners; the T_del map came out wrong (alpha
+  0.884 where e^(-T_del/tau) gives 0.914) and the model's step error missed the transistor pair's by
+  0.559 LSB. Cause: each frame's sample was the cap voltage at the reset's falling crossing, read
+  off the deck's output linearized to 5 ns. The reset opens, the drivers open and the flip follows
+  within a few ns, and the cap voltage swings by up to 30 mV in that time, so the reading depended
+  on where the 5 ns grid fell against the opening: at 0 C a grid point sat just ahead of the swing,
+  at 37 C one sat in the middle of the swing. T_del was measured on the same grid (190 or 195 ns,
+  never between). Fix: the fit reads each frame's frozen charge where it is plain, as the cap
+  voltage 2.5 us into the hold (the cap between its output and the virtual ground, no current in R),
+  after checking that the held difference has stopped moving; the deck writes the simulator's own
+  time points, so T_del's edges are known to 0.02 ns (192.72 ns at tt_1v80_27); and the fit fails
+  the bench when the fitted halves miss the held samples by more than 0.1 LSB. After the fix (bench
+  `model`): relax_fit_error_lsb 0.0158 at tt_1v80_27, 0.0189 at ff_1v98_0 and 0.0158 at tt_1v80_27,
+  37 C, where alpha is 0.914 and the agreement 0.041 LSB. INL at ff_1v98_0 rose from 0.28 to 0.39
+  LSB: the misread samples had lowered it.
+
 ## Simulation
 
 - **Held codes moved by up to 3.8 LSB with the simulator's default accuracy.** reltol = 1e-3 lets each
