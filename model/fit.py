@@ -26,12 +26,12 @@ LSB_V = 1.6 / 1024
 NOISY_RUNS = 100
 
 # BOUNDS OF THE FIT
-# the fitted halves against the transistor run at the frames' held samples: a step of the calibration
+# the fitted halves against the transistor run at the frames' samples: a step of the calibration
 # pair is the difference of two held frames, so a fit error of e moves the model's step error by up to
 # 2e; 0.1 LSB keeps that within 0.2 LSB, under half the agreement's 0.5 LSB, with the rest left for the
-# hold and the comparator. A well-read fit is under 0.03 LSB at every corner run so far
+# hold and the comparator. A well-read fit was 0.002 to 0.03 LSB at every corner run so far
 FIT_BOUND_LSB = 0.1
-# T_del is known to the run's time step at its edges; the held samples may move by no more than this
+# T_del is known to the run's time step at its edges; the samples may move by no more than this
 # over one such step (T_del enters the model through the fast mode's residue only)
 TDEL_STEP_BOUND_LSB = 0.01
 
@@ -82,7 +82,7 @@ def fitted_params(run, corner, vdd, temp):
 
     # RELAXATION HALVES
     wave = relax_fit.read_wave(os.path.join(run, "relax_wave.txt"))
-    fitted, tdel_ns, tdel_step_ns, sampled, drift_lsb = relax_fit.fit(wave, vdd)
+    fitted, tdel_ns, tdel_step_ns, sampled = relax_fit.fit(wave, vdd)
     relax_log = os.path.join(run, "relax.log")
     relax_text = read_log(relax_log)
     params.tdel_ns = tdel_ns
@@ -116,7 +116,7 @@ def fitted_params(run, corner, vdd, temp):
     params.cmp_offset_mv = echoed(cmp_text, "cmp_offset_mv", cmp_log)
     params.cmp_noise_uv = echoed(cmp_text, "cmp_noise_uv", cmp_log)
 
-    # the differential error of the fitted halves at the frames' held samples
+    # the differential error of the fitted halves at the frames' samples
     bits = np.array([[bit == "1" for bit in frame] for frame in relax_fit.FRAMES])
     model_held = dac.sample(params, "p", bits) - dac.sample(params, "n", ~bits)
     measured = sampled["p"] - sampled["n"]
@@ -128,8 +128,7 @@ def fitted_params(run, corner, vdd, temp):
         other = dataclasses.replace(params, tdel_ns=tdel_ns + sign * tdel_step_ns)
         other_held = dac.sample(other, "p", bits) - dac.sample(other, "n", ~bits)
         moved = max(moved, float(np.max(np.abs(other_held - model_held)) / LSB_V))
-    figures = {"relax_fit_error_lsb": fit_error_lsb, "hold_drift_lsb": drift_lsb, "tdel_step_ns": tdel_step_ns,
-               "tdel_step_lsb": moved}
+    figures = {"relax_fit_error_lsb": fit_error_lsb, "tdel_step_ns": tdel_step_ns, "tdel_step_lsb": moved}
     return params, fitted, figures
 
 
@@ -158,7 +157,6 @@ def command_fit(args):
     show("tdel_step_ns", figures["tdel_step_ns"], 2)
     show("tdel_step_lsb", figures["tdel_step_lsb"])
     show("relax_fit_error_lsb", figures["relax_fit_error_lsb"])
-    show("hold_drift_lsb", figures["hold_drift_lsb"])
     show("cmp_offset_mv", params.cmp_offset_mv)
 
     # CALIBRATED TRANSFER

@@ -23,18 +23,16 @@ FIRST_FRAME_US = 31.0
 FRAME_PERIOD_US = 16.0
 EDGE_NS = 2.0
 RELEASE_US = 1.0
-LSB_V = 1.6 / 1024
 
 # READING THE RUN
-# the bits are fitted on an even 5 ns grid (the run's time-step limit); each frame's sample is read in
-# its hold, HOLD_READ_US after the reset opened: the held difference is still within 1e-4 LSB from
-# 1.5 us on at tt_1v80_27 (0 and 37 C), and the next frame's Init comes 3 us - T_del after the opening
-# (16 us frames: Init, 12 bits, then T_del of 0.15 to 0.25 us), at least 0.25 us after the reading
+# the bits are fitted on an even 5 ns grid (the run's time-step limit). Each frame's sample is the cap
+# voltage at the reset's opening, read on the simulator's own points, which must be finer there than
+# SAMPLE_STEP_NS: the flip follows the opening by 3 to 7 ns and swings the cap by up to 30 mV, and a
+# reading interpolated across it (as on a 5 ns grid) is no sample. Readings from 5 ns before the
+# opening to 2 ns after it give the same fit within 3e-4 LSB (bench `model` runs at ff_1v98_0,
+# tt_1v80_27 37 C and ss_1v62_0), so the opening's exact instant does not matter
 GRID_US = 0.005
-HOLD_READ_US = 2.5
-HOLD_FLAT_US = 0.5
-HOLD_FLAT_LSB = 0.02
-HOLD_MARGIN_US = 0.05
+SAMPLE_STEP_NS = 0.5
 
 
 def frame_start_us(index):
@@ -110,53 +108,34 @@ def crossings(time, signal, level, rising):
 
 def frame_timing(wave, vdd):
     """Each frame's T_del window (tdel high, us), the reset's opening (us), and the longest time step
-    around a T_del edge (ns): T_del is known to that step, no better."""
+    around a T_del edge (ns): T_del is known to that step, no better. Points coarser than
+    SAMPLE_STEP_NS at an opening fail."""
     half = vdd / 2
-    (tdel_rise, rise_step), (tdel_fall, fall_step), (rst_fall, _) = (
+    (tdel_rise, rise_step), (tdel_fall, fall_step), (rst_fall, rst_step) = (
         crossings(wave["time_us"], wave[name], half, rising)
         for name, rising in (("tdel", True), ("tdel", False), ("rst", False)))
     late = tdel_rise > FIRST_FRAME_US
     tdel_rise, rise_step = tdel_rise[late], rise_step[late]
     late = tdel_fall > FIRST_FRAME_US
     tdel_fall, fall_step = tdel_fall[late], fall_step[late]
-    rst_fall = rst_fall[rst_fall > FIRST_FRAME_US]
+    late = rst_fall > FIRST_FRAME_US
+    rst_fall, rst_step = rst_fall[late], rst_step[late]
     if not (tdel_rise.size == tdel_fall.size == rst_fall.size == len(FRAMES)):
         raise ValueError(f"expected {len(FRAMES)} frames, found T_del {tdel_rise.size}/{tdel_fall.size} "
                          f"and {rst_fall.size} samples")
     starts = np.array([frame_start_us(index) for index in range(len(FRAMES))])
     if np.any((tdel_rise < starts) | (tdel_fall < tdel_rise) | (rst_fall < tdel_rise)):
         raise ValueError("T_del and the reset's opening are out of order in a frame")
+    if rst_step.max() * 1e3 > SAMPLE_STEP_NS:
+        raise ValueError(f"the run's points are {rst_step.max() * 1e3:.2f} ns apart at a reset's opening, "
+                         f"over {SAMPLE_STEP_NS} ns: the sample can't be told from the flip (a linearized run?)")
     step_ns = float(max(rise_step.max(), fall_step.max()) * 1e3)
     return tdel_rise, tdel_fall, rst_fall, step_ns
 
 
-def held(wave, rst_fall):
-    """Each frame's frozen charge as each half's cap voltage, read HOLD_READ_US after the reset opened,
-    and the largest drift of the difference before the reading (LSB).
-
-    The charge that the summing node keeps is set as the reset opens, but the cap's voltage moves for
-    a few hundred ns after it (the reset switches' channel charge, the drivers opening, the flip onto
-    the outputs, the loads' kick through the output switch). Once the hold has settled the cap sits
-    between its output and the virtual ground with no current in R, so its voltage is the frozen
-    charge over C (within C_bottom / (C A) of the held value, microvolts). Both halves' common mode
-    settles last, with the CMFB, and leaves the difference alone; a difference that still moves by
-    HOLD_FLAT_LSB over the HOLD_FLAT_US before the reading, or a reading that is not inside the hold,
-    fails the fit."""
-    time = wave["time_us"]
-    read = rst_fall + HOLD_READ_US
-    ends = np.array([frame_start_us(index + 1) for index in range(len(FRAMES))]) - HOLD_MARGIN_US
-    if np.any(read > ends) or read[-1] > time[-1]:
-        raise ValueError(f"the hold reading {HOLD_READ_US} us after the reset's opening falls past the "
-                         f"frame's hold (the next frame starts {np.round(ends + HOLD_MARGIN_US - rst_fall, 3)} "
-                         f"us after each opening)")
-    out = {half: np.interp(read, time, wave[half]) for half in ("p", "n")}
-    before = {half: np.interp(read - HOLD_FLAT_US, time, wave[half]) for half in ("p", "n")}
-    drift = np.abs((out["p"] - out["n"]) - (before["p"] - before["n"])) / LSB_V
-    if np.any(drift > HOLD_FLAT_LSB):
-        worst = int(np.argmax(drift))
-        raise ValueError(f"the hold is not settled at the reading: frame {worst}'s difference moved "
-                         f"{drift[worst]:.3f} LSB over the last {HOLD_FLAT_US} us (bound {HOLD_FLAT_LSB} LSB)")
-    return out, float(drift.max())
+def sampled(wave, rst_fall):
+    """Each half's cap voltage at each frame's reset opening: the charge that its summing node keeps."""
+    return {half: np.interp(rst_fall, wave["time_us"], wave[half]) for half in ("p", "n")}
 
 
 def intervals(frame, half, edge_us, clock_us, delays):
@@ -193,7 +172,7 @@ def fit_half(wave, half, samples, clock_us, guess):
     """Each half in two steps: its modes and delays by least squares over the bits of every frame,
     then the map through T_del to the sample, v_s = alpha x0 + beta + gamma b_last, from the frames'
     samples (x0: the dominant mode at the last bit's end; the fast mode is gone at the sample).
-    wave: both halves on the even grid; samples: the half's held value a frame."""
+    wave: both halves on the even grid; samples: the half's sample a frame."""
     time = wave["time_us"]
     frames = []
     for index, frame in enumerate(FRAMES):
@@ -230,11 +209,11 @@ def fit_half(wave, half, samples, clock_us, guess):
 
 
 def fit(wave, vdd, clock_us=1.0, guess=None):
-    """Both halves' fitted modes, the mean T_del (ns) and its time step (ns), each frame's held cap
-    voltages, and the hold's drift before the reading (LSB)."""
+    """Both halves' fitted modes, the mean T_del (ns) and its time step (ns), and each frame's sampled
+    cap voltages."""
     guess = guess or Params()
     tdel_rise, tdel_fall, rst_fall, step_ns = frame_timing(wave, vdd)
-    sampled, drift_lsb = held(wave, rst_fall)
+    samples = sampled(wave, rst_fall)
     grid = on_grid(wave)
-    fitted = {half: fit_half(grid, half, sampled[half], clock_us, guess) for half in ("p", "n")}
-    return fitted, float(np.mean(tdel_fall - tdel_rise) * 1e3), step_ns, sampled, drift_lsb
+    fitted = {half: fit_half(grid, half, samples[half], clock_us, guess) for half in ("p", "n")}
+    return fitted, float(np.mean(tdel_fall - tdel_rise) * 1e3), step_ns, samples
