@@ -25,12 +25,13 @@ EDGE_NS = 2.0
 RELEASE_US = 1.0
 
 # READING THE RUN
-# the bits are fitted on an even 5 ns grid (the run's time-step limit). Each frame's sample is the cap
-# voltage at the reset's opening, read on the simulator's own points, which must be finer there than
-# SAMPLE_STEP_NS: the flip follows the opening by 3 to 7 ns and swings the cap by up to 30 mV, and a
-# reading interpolated across it (as on a 5 ns grid) is no sample. Readings from 5 ns before the
-# opening to 2 ns after it give the same fit within 3e-4 LSB (bench `model` runs at ff_1v98_0,
-# tt_1v80_27 37 C and ss_1v62_0), so the opening's exact instant does not matter
+# the bits are fitted on an even 5 ns grid (the run's time-step limit). Each frame's sample is the
+# cap voltage at the reset's opening, read on the simulator's own points, which must be finer there
+# than SAMPLE_STEP_NS: the flip follows the opening within a few ns (the cap moves from 2.5 ns on at
+# ff_1v98_0) and swings the cap by up to 30 mV; a reading interpolated across it (as on a 5 ns grid)
+# is no sample. Readings from 5 ns before the opening to 2 ns after it give the same fit within 3e-4
+# LSB (bench `model` runs at ff_1v98_0, tt_1v80_27 37 C and ss_1v62_0), so the opening's exact
+# instant does not matter
 GRID_US = 0.005
 SAMPLE_STEP_NS = 0.5
 

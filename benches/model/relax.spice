@@ -49,8 +49,9 @@ XCAPS 0 cdrvp ctopp cbotp cdrvn ctopn cbotn rc_pair
 set num_threads=1
 save v(xdac.topp) v(xdac.sumn) v(xdac.topn) v(xdac.sump) v(xdac.rst) v(xdac.tdel) v(conv)
 run
-* the simulator's own time points, not a linearized grid: at each edge of T_del and the reset they
-* are far finer than the 5 ns bound, so model/relax_fit.py times T_del to that step
+* the simulator's own time points, not a linearized grid: at the edges of T_del and the reset they
+* are far finer than the 5 ns bound, so model/relax_fit.py times T_del and reads each sample at the
+* reset's opening, ahead of the flip's swing
 let cap_p = v(xdac.topp) - v(xdac.sumn)
 let cap_n = v(xdac.topn) - v(xdac.sump)
 set wr_singlescale

@@ -99,7 +99,7 @@ OpenROAD (its stock flow under `FLOW_HOME`), Magic and `signoff` on the PATH:
 | `make reset-bench` | the logic's reset test in Icarus: output bits left at x or z after reset |
 | `make flow` | the logic through the kit's stock OpenROAD flow (sky130hd), RTL to the routed database under build/flow |
 | `make flow-check` | bench `flow`: setup slack at the slow corner, hold slack at the fast corner (5% derate), violations, cells and area of the routed logic |
-| `make model CORNER=...` | bench `model` at one corner: fits the Python model from that corner's block runs, calibrates it with the logic's search, holds the calibration pair in transistors at the radix found, and prints INL, DNL, SNDR, noise and agreement; fails when the fitted halves miss the transistor run's held samples by more than 0.1 LSB |
+| `make model CORNER=...` | bench `model` at one corner: fits the Python model from that corner's block runs, calibrates it with the logic's search, holds the calibration pair in transistors at the radix found, and prints INL, DNL, SNDR, noise and agreement; fails when the fitted halves miss the transistor run's samples by more than 0.1 LSB |
 | `make sweep-inl` | the long linearity sweep: the model at all five corners and over mismatch draws, into `doc/sweep_inl.md` and `doc/sweep_inl.png` |
 | `make model-test` | the INL, DNL and SNDR code against `tests/cases/` (ideal, bowed in both orders, truncated, garbled) and the model's bits and search against the logic's own (`make bits-dump`) |
 | `make bits-dump` | each code's frame at five loaded radices and the logic's search against an ideal DAC, in build/logic/bits.txt (Icarus) |

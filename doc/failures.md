@@ -165,22 +165,24 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
 
 ## Model
 
-- **The relaxation fit missed the transistor run by 1.36 LSB at tt_1v80_27, 37 C** (and 0.78 LSB at
+- **The relaxation fit missed the transistor run by 1.36 LSB at tt_1v80_27, 37 C** (0.79 LSB at
   ff_1v98_0), against 0.002 to 0.03 LSB at the other corners; the T_del map came out wrong (alpha
   0.884 where e^(-T_del/tau) gives 0.914) and the model's step error missed the transistor pair's by
-  0.559 LSB. Cause: each frame's sample was the cap voltage at the reset's falling crossing, read
-  off the deck's output linearized to 5 ns. The reset opens, the drivers open and the flip follows
-  within a few ns, and the cap voltage swings by up to 30 mV in that time, so the reading depended
-  on where the 5 ns grid fell against the opening: at 0 C a grid point sat just ahead of the swing,
-  at 37 C one sat in the middle of the swing. T_del was measured on the same grid (190 or 195 ns,
-  never between). Fix: the fit reads each frame's frozen charge where it is plain, as the cap
-  voltage 2.5 us into the hold (the cap between its output and the virtual ground, no current in R),
-  after checking that the held difference has stopped moving; the deck writes the simulator's own
-  time points, so T_del's edges are known to 0.02 ns (192.72 ns at tt_1v80_27); and the fit fails
-  the bench when the fitted halves miss the held samples by more than 0.1 LSB. After the fix (bench
-  `model`): relax_fit_error_lsb 0.0158 at tt_1v80_27, 0.0189 at ff_1v98_0 and 0.0158 at tt_1v80_27,
-  37 C, where alpha is 0.914 and the agreement 0.041 LSB. INL at ff_1v98_0 rose from 0.28 to 0.39
-  LSB: the misread samples had lowered it.
+  0.559 LSB. Cause: the relaxation deck linearized its output to 5 ns before the fit read it. Each
+  frame's sample was interpolated at the reset's falling crossing between two grid points, and the
+  flip, a few ns after the opening (the cap moves from 2.5 ns on at ff_1v98_0), swings the cap by up
+  to 30 mV: at 0 C the point after the crossing came before the flip, at 37 C and at ff_1v98_0 it
+  came after, so the sample carried part of the swing. T_del was measured on the same grid (190 or
+  195 ns, never between). The charge injection at the opening itself was not the cause: on the
+  simulator's own points, readings from 5 ns before to 2 ns after the opening give the same fit
+  within 3e-4 LSB. Fix: the deck writes its own time points (0.02 to 0.12 ns apart at the edges),
+  the fit reads the sample at the opening on them and refuses points coarser than 0.5 ns there, the
+  bits are still fitted on an even 5 ns grid, and the fit fails the bench when the fitted halves
+  miss the samples by more than 0.1 LSB. After the fix (bench `model`): relax_fit_error_lsb 0.0016
+  at ff_1v98_0, 0.0023 at tt_1v80_27 and 0.0023 at tt_1v80_27 37 C (alpha 0.914 there), agreement
+  0.076, 0.035 and 0.032 LSB; T_del 149.42, 192.72 and 191.89 ns. Reading the sample 2.5 us into the
+  hold instead, which was tried first, left 0.08 LSB at ss_1v62_0 (a code-dependent part of the flip
+  that the T_del map cannot hold) and agreed worse with the transistor pair at every corner run.
 
 ## Simulation
 
