@@ -100,7 +100,7 @@ test: model-test cosim layouts
 # the model fitted from the corner's own block runs, then the calibration pair in transistors at the
 # radix its search finds; the bench's whole output is in its command.log
 MODEL_LOG     = build/signoff/yucca.sim.model/spec/model/$(CORNER)/command.log
-MODEL_FIGURES = inl_lsb|dnl_lsb|sndr_db|noise_uvrms|step_error_lsb|step_error_tr_lsb|agree_lsb
+MODEL_FIGURES = relax_fit_error_lsb|inl_lsb|dnl_lsb|sndr_db|noise_uvrms|step_error_lsb|step_error_tr_lsb|agree_lsb
 model: cosim layouts
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	@grep -E '^($(MODEL_FIGURES)) = ' $(MODEL_LOG)

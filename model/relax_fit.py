@@ -24,6 +24,17 @@ FRAME_PERIOD_US = 16.0
 EDGE_NS = 2.0
 RELEASE_US = 1.0
 
+# READING THE RUN
+# the bits are fitted on an even 5 ns grid (the run's time-step limit). Each frame's sample is the
+# cap voltage at the reset's opening, read on the simulator's own points, which must be finer there
+# than SAMPLE_STEP_NS: the flip follows the opening within a few ns (the cap moves from 2.5 ns on at
+# ff_1v98_0) and swings the cap by up to 30 mV; a reading interpolated across it (as on a 5 ns grid)
+# is no sample. Readings from 5 ns before the opening to 2 ns after it give the same fit within 3e-4
+# LSB (bench `model` runs at ff_1v98_0, tt_1v80_27 37 C and ss_1v62_0), so the opening's exact
+# instant does not matter
+GRID_US = 0.005
+SAMPLE_STEP_NS = 0.5
+
 
 def frame_start_us(index):
     return FIRST_FRAME_US + FRAME_PERIOD_US * index
@@ -64,39 +75,68 @@ def write_frames(path, vdd):
 
 
 def read_wave(path):
-    """Columns of wrdata with a header row: time, cap_p, cap_n, rst, tdel, conv."""
+    """Columns of wrdata with a header row: time, cap_p, cap_n, rst, tdel, conv, at the simulator's own
+    time points (finer than the 5 ns limit at every edge)."""
     data = np.loadtxt(path, skiprows=1)
     if data.ndim != 2 or data.shape[1] != 6 or data.shape[0] < 1000:
         raise ValueError(f"{path}: expected six columns of a whole run, got shape {data.shape}")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path}: time runs backwards")
     return {"time_us": data[:, 0] * 1e6, "p": data[:, 1], "n": data[:, 2],
             "rst": data[:, 3], "tdel": data[:, 4], "conv": data[:, 5]}
 
 
+def on_grid(wave, step_us=GRID_US):
+    """Both halves on an even grid from the run's start, for the fit over the bits: the least squares
+    then weighs each stretch of a bit alike, not the simulator's crowded points at its edges."""
+    time = np.arange(int(wave["time_us"][-1] / step_us + 1e-6) + 1) * step_us
+    return {"time_us": time, "p": np.interp(time, wave["time_us"], wave["p"]),
+            "n": np.interp(time, wave["time_us"], wave["n"])}
+
+
 def crossings(time, signal, level, rising):
+    """Times at which `signal` crosses `level`, and the time step that brackets each."""
     above = signal > level
     index = np.flatnonzero(above[1:] != above[:-1] if rising is None else
                            (above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))
-    # linear interpolation between the two samples around each crossing
+    # linear interpolation between the two points around each crossing
     t0, t1 = time[index], time[index + 1]
     s0, s1 = signal[index], signal[index + 1]
-    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
+    return t0 + (level - s0) * (t1 - t0) / (s1 - s0), t1 - t0
 
 
 def frame_timing(wave, vdd):
-    """Each frame's T_del window (tdel high) and sample instant (reset falling), in us."""
+    """Each frame's T_del window (tdel high, us), the reset's opening (us), and the longest time step
+    around a T_del edge (ns): T_del is known to that step, no better. Points coarser than
+    SAMPLE_STEP_NS at an opening fail."""
     half = vdd / 2
-    tdel_rise = crossings(wave["time_us"], wave["tdel"], half, True)
-    tdel_fall = crossings(wave["time_us"], wave["tdel"], half, False)
-    rst_fall = crossings(wave["time_us"], wave["rst"], half, False)
-    tdel_rise = tdel_rise[tdel_rise > FIRST_FRAME_US]
-    tdel_fall = tdel_fall[tdel_fall > FIRST_FRAME_US]
-    rst_fall = rst_fall[rst_fall > FIRST_FRAME_US]
+    (tdel_rise, rise_step), (tdel_fall, fall_step), (rst_fall, rst_step) = (
+        crossings(wave["time_us"], wave[name], half, rising)
+        for name, rising in (("tdel", True), ("tdel", False), ("rst", False)))
+    late = tdel_rise > FIRST_FRAME_US
+    tdel_rise, rise_step = tdel_rise[late], rise_step[late]
+    late = tdel_fall > FIRST_FRAME_US
+    tdel_fall, fall_step = tdel_fall[late], fall_step[late]
+    late = rst_fall > FIRST_FRAME_US
+    rst_fall, rst_step = rst_fall[late], rst_step[late]
     if not (tdel_rise.size == tdel_fall.size == rst_fall.size == len(FRAMES)):
         raise ValueError(f"expected {len(FRAMES)} frames, found T_del {tdel_rise.size}/{tdel_fall.size} "
                          f"and {rst_fall.size} samples")
-    return tdel_rise, tdel_fall, rst_fall
+    starts = np.array([frame_start_us(index) for index in range(len(FRAMES))])
+    if np.any((tdel_rise < starts) | (tdel_fall < tdel_rise) | (rst_fall < tdel_rise)):
+        raise ValueError("T_del and the reset's opening are out of order in a frame")
+    if rst_step.max() * 1e3 > SAMPLE_STEP_NS:
+        raise ValueError(f"the run's points are {rst_step.max() * 1e3:.2f} ns apart at a reset's opening, "
+                         f"over {SAMPLE_STEP_NS} ns: the sample can't be told from the flip (a linearized run?)")
+    step_ns = float(max(rise_step.max(), fall_step.max()) * 1e3)
+    return tdel_rise, tdel_fall, rst_fall, step_ns
+
+
+def sampled(wave, rst_fall):
+    """Each half's cap voltage at each frame's reset opening: the charge that its summing node keeps."""
+    return {half: np.interp(rst_fall, wave["time_us"], wave[half]) for half in ("p", "n")}
 
 
 def intervals(frame, half, edge_us, clock_us, delays):
@@ -129,11 +169,11 @@ NAMES = ["level_high_v", "level_low_v", "tau_high_us", "tau_low_us", "fast_share
          "delay_first_us", "delay_high_us", "delay_low_us"]
 
 
-def fit_half(wave, half, timing, clock_us, guess):
+def fit_half(wave, half, samples, clock_us, guess):
     """Each half in two steps: its modes and delays by least squares over the bits of every frame,
     then the map through T_del to the sample, v_s = alpha x0 + beta + gamma b_last, from the frames'
-    samples (x0: the dominant mode at the last bit's end; the fast mode is gone at the sample)."""
-    _, _, rst_fall = timing
+    samples (x0: the dominant mode at the last bit's end; the fast mode is gone at the sample).
+    wave: both halves on the even grid; samples: the half's sample a frame."""
     time = wave["time_us"]
     frames = []
     for index, frame in enumerate(FRAMES):
@@ -162,7 +202,6 @@ def fit_half(wave, half, timing, clock_us, guess):
     # T_DEL MAP
     ends = np.array([model(result.x, frame, edge, times)[1] for frame, edge, times, _ in frames])
     last = np.array([(frame[-1] == "1") == (half == "p") for frame in FRAMES], dtype=float)
-    samples = np.interp(rst_fall, time, wave[half])
     design = np.column_stack([ends, np.ones_like(ends), last])
     (alpha, beta, gamma), *_ = np.linalg.lstsq(design, samples, rcond=None)
     fitted.update(tdel_gain=alpha, tdel_offset_v=beta, last_high_v=gamma)
@@ -171,10 +210,11 @@ def fit_half(wave, half, timing, clock_us, guess):
 
 
 def fit(wave, vdd, clock_us=1.0, guess=None):
-    """Both halves' fitted modes, the mean T_del, and each frame's sampled cap voltages."""
+    """Both halves' fitted modes, the mean T_del (ns) and its time step (ns), and each frame's sampled
+    cap voltages."""
     guess = guess or Params()
-    timing = frame_timing(wave, vdd)
-    fitted = {half: fit_half(wave, half, timing, clock_us, guess) for half in ("p", "n")}
-    tdel_rise, tdel_fall, rst_fall = timing
-    sampled = {half: np.interp(rst_fall, wave["time_us"], wave[half]) for half in ("p", "n")}
-    return fitted, float(np.mean(tdel_fall - tdel_rise) * 1e3), sampled
+    tdel_rise, tdel_fall, rst_fall, step_ns = frame_timing(wave, vdd)
+    samples = sampled(wave, rst_fall)
+    grid = on_grid(wave)
+    fitted = {half: fit_half(grid, half, samples[half], clock_us, guess) for half in ("p", "n")}
+    return fitted, float(np.mean(tdel_fall - tdel_rise) * 1e3), step_ns, samples
