@@ -259,9 +259,10 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   bypass the held codes still move by up to 53 uV (v_pair_a), the order of the accuracy found for
   `reltol=1e-4` (a ramp within 0.03 LSB, 47 uV, of one with 5 ns steps, in the note on held codes
   above), and the step error takes the difference of two of them; on each extraction, bypass read
-  the step error 0.05 to 0.08 LSB lower than the run without it. Next: a tighter tolerance at the
-  calibration pair, or a fixed cap order after extraction, which would make clean clones agree but
-  only pick one point of the spread.
+  the step error 0.05 to 0.08 LSB lower than the run without it. Done since (commit 422c54d): the
+  amplifier's caps are sorted and renumbered after extraction, so every clean clone simulates one
+  netlist and repeats its figures; that picks one point of the spread and does not narrow it. Still
+  open: a tighter tolerance at the calibration pair.
 
 Runs for the two notes above, all `signoff sim CONFIG BENCH --corner tt_1v80_27 --samples 0 -j 1
 --out ...` on the decks of commit 5afe4c5 (`--samples 0`: the mismatch rows of `cal` and `pd` were not
