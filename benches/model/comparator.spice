@@ -86,14 +86,15 @@ let cmp_noise_uv = sqrt($preamp_value^2 + sampled_uv^2)
 echo "cmp_noise_uv = $&cmp_noise_uv"
 
 * RESIDUAL OFFSET
-* bisection of the step over +-1 mV, 8 decisions: 7.8 uV final interval; the search state lives in
-* the const plot, because each tran opens a new plot
+* bisection of the step over +-8 mV, 11 decisions: 7.8 uV final interval; the search state lives in
+* the const plot, because each tran opens a new plot. An offset that ends within one final interval of
+* either end lies outside the range, and the deck stops with an error instead of printing the end
 save v(out)
 setplot const
-let low = -1m
-let high = 1m
+let low = -8m
+let high = 8m
 let count = 0
-while count lt 8
+while count lt 11
   let middle = (low + high) / 2
   alterparam step = $&middle
   reset
@@ -110,6 +111,10 @@ while count lt 8
   let count = count + 1
 end
 let cmp_offset_mv = (low + high) / 2 * 1e3
+if abs(cmp_offset_mv) gt 7.98
+  echo "error: the comparator's offset lies outside the bisection's +-8 mV"
+  quit 1
+end
 echo "cmp_offset_mv = $&cmp_offset_mv"
 .endc
 

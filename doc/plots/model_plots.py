@@ -75,7 +75,7 @@ def plot_drift(runs, reference):
         print(f"| {temp:.0f} C | {result['inl_lsb']:.2f} LSB | {result['dnl_lsb']:.2f} LSB | "
               f"{result['step_error_lsb']:.2f} LSB |")
     axis.set(xlabel="code", ylabel="INL (LSB)",
-             title=f"Calibrated at 27 C (radix {radix / 4096:.4f}), held at other temperatures, model, tt 1.80 V")
+             title=f"Calibrated at 27 C (radix {radix / 4096:.4f}), held at T: model, tt, 1.80 V")
     axis.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(os.path.join(ROOT, "doc", "inl_drift.png"), dpi=90)

@@ -74,8 +74,43 @@ and the RC pair as drawn by `layout/*.tcl`.
 ![core layout](core_layout.png)
 
 <!-- model: begin -->
-INL and DNL over all codes from the model: not yet written (the model is not built; see
-`signoff/pending`).
+**INL and DNL over all codes** (`doc/model_inl_dnl.png`, made by `doc/plots/model_plots.py inl` from
+the model runs that `make sweep-inl` keeps; model): the calibrated transfer of the model fitted at
+each corner, against the endpoint line.
+
+![INL and DNL over all codes](model_inl_dnl.png)
+
+**The model** (`model/`, bench `model`, `make model CORNER=...`) is fitted at each corner from that
+corner's own block runs (`benches/model/relax.spice`: the analog top through a wake frame and six
+stored twelve-bit frames; `ota.spice`: the amplifier's gain over the swing and its noise;
+`comparator.spice`: the residual offset after auto-zero, by bisection, and its noise). Its terms:
+each half's relaxation with its own time constant towards VREFH and towards VREFL, the distributed
+RC's fast mode, the drivers' delays, T_del's attenuation, the residue that a last bit at VREFH leaves
+through T_del, the amplifier's gain over the output swing, and the comparator's offset and noise in
+each search decision; the search, the translation and the gain correction are the logic's own
+fixed-point arithmetic, bit for bit (`make model-test` compares them with the logic's bit dump). The
+bench fails when the fit misses the transistor frames by more than 0.1 LSB (`relax_fit_error_lsb`).
+
+**Agreement.** The transistor run of the bench is not a whole calibration: it holds codes 0 and 1023
+and the calibration pair in the whole macro with the logic, with the radix that the model's search
+found loaded through RADIX_LOAD (`benches/model/pair.sh`), and `agree_lsb` is the difference of the
+two step errors at that pair.
+
+**SNDR** is that of a full-scale sine of 127 cycles over 4096 samples (about 34.6 Hz at one sample a
+refresh period of 896 us), each sample the nearest code, played through the fitted transfer.
+
+**Noise in the search.** Each decision compares two held samples, each with its own kT/C, and the
+comparator's noise; the model draws it into every decision with fixed seeds and prints the step
+error and INL over 100 calibrations (`step_error_noisy_*`, `inl_noisy_*`). The long sweep adds 50
+draws of the halves' radix mismatch a corner: `doc/sweep_inl.md` and `doc/sweep_inl.png`.
+
+**The bow and its cause.** A first model showed INL of 0.53 LSB at tt_1v80_27 and 0.67 LSB at
+ss_1v62_0, worst in the upper half, with steps where the top bits change. One fitted term made it:
+a last bit at VREFH left about 0.3 mV more on each half's cap than a last bit at VREFL, because the
+drivers' enable fell at the edge that starts T_del while T_del reached the VREFL switch seven gates
+later. The search absorbed that residue into r and left the bow. The driver now takes its enable
+through a short delay, so the last bit hands over to VREFL through the bit's own path, and INL fell
+to 0.38 LSB at tt_1v80_27 and 0.43 LSB at ss_1v62_0 (`doc/failures.md`, Driver).
 <!-- model: end -->
 
 ## Using the macro
@@ -83,8 +118,8 @@ INL and DNL over all codes from the model: not yet written (the model is not bui
 **Start-up and calibration.** Hold RST_N low while the supplies rise. After RST_N rises the logic
 waits for PD low and for the bias to have run 8 cycles, then calibrates: twelve search steps, each a
 frame of code A held, an auto-zero of the comparator on the held output, a frame of code B and a
-latch, then the gain correction. BUSY is high while it runs (`cal` prints the time as `cal_us`) and
-CAL_DONE rises after it. A rising edge on CAL asks for another calibration; RADIX_LOAD with a radix
+latch, then the gain correction. BUSY is high while it runs, about 0.96 ms at 1 MHz (the shaded span of the calibration plot),
+and CAL_DONE rises after it. A rising edge on CAL asks for another calibration; RADIX_LOAD with a radix
 on RADIX_IN skips the search (a radix calibrated earlier, or from another die's test). PD during a
 calibration aborts it, keeps the radix in use, and the calibration runs again after wake. New codes
 and refresh wait while the search runs.
@@ -104,8 +139,27 @@ res_high_po): a die calibrated at 27 C and warmed or cooled afterwards holds the
 new r0.
 
 <!-- drift: begin -->
-The drift of INL with temperature comes from the model, which is not built yet (see
-`signoff/pending`).
+The model was fitted at tt_1v80_27 and at 0, 37 and 85 C on typical transistors at 1.80 V
+(`signoff sim signoff/yucca.toml model --corner tt_1v80_27 --at temp=0,37,85`, and the 27 C run of
+`make sweep-inl`, both on commit 0a033aa); the radix that its search found at 27 C was then kept, as
+the logic keeps it until the next calibration, and each code held at the other temperatures
+(`doc/plots/model_plots.py drift`, `doc/inl_drift.png`):
+
+| die temperature | INL with the 27 C radix | DNL | pair step error |
+|---|---|---|---|
+| 0 C | 4.34 LSB | 4.66 LSB | 4.66 LSB |
+| 27 C | 0.37 LSB | 0.29 LSB | 0.29 LSB |
+| 37 C | 2.19 LSB | 2.27 LSB | 2.27 LSB |
+| 85 C | 12.27 LSB | 12.80 LSB | 12.80 LSB |
+
+![INL after a calibration at 27 C](inl_drift.png)
+
+The radix moves with the resistor (r0 = e^(T/tau), tau grows about 0.05 % a kelvin), and a radix a
+few codes off bends the transfer at each top-bit boundary. Between the runs above, the INL crosses
+1 LSB about 3.5 K above and 4.3 K below the calibration temperature (linear interpolation; no run was
+made in between). So: **calibrate at the temperature of use** (CAL after the sensor has settled at
+body temperature, 37 C, not at 27 C on the bench), and again after the die has moved by more than
+about 3 K. A calibration takes about 0.96 ms.
 <!-- drift: end -->
 
 ## Known limits
