@@ -113,7 +113,19 @@ Review of the first circuit
      - the pfet cascodes left 0.19 V at the 1.2 V output when slow and hot: they now run in weak
        inversion, the sources and the other cascodes are resized, 0.6 pF compensation on each output
      - row ``ota_gain`` at every corner (75.3 dB least, ss_1v62_85); row ``ota_gain`` of
-       ``signoff/ota.toml`` on the extracted amplifier
+       ``signoff/ota.toml`` on the extracted amplifier. The model shows a bow of the same kind
+       (0.53 LSB at tt_1v80_27 and ss_1v62_85 before the driver's mend, against 0.48 and 0.78 LSB in
+       that run over a sample of codes on an older commit); its fitted gain over the swing moves INL
+       by under 0.01 LSB (``inl_without_amplifier_gain_lsb``), and its cause was a last-bit residue
+       at the hand-over to T_del, mended in the driver (``doc/failures.md``, Driver); row ``inl``
+       (``model``) at every corner
+   * - F7
+     - the model's search must carry the comparator's fitted residual offset, or it judges INL at
+       another r than the transistors find
+     - serious
+     - ``benches/model/comparator.spice`` bisects the residual offset after auto-zero over
+       +-8 mV and fails outside it; the model's search decides on V_B - V_A against that offset
+     - planted fault ``cmp_az_switch`` (a 2.3 mV offset after auto-zero), caught by row ``inl``
 
 Cases from the second review of the plan
 ----------------------------------------
