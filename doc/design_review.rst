@@ -116,7 +116,7 @@ Review of the first circuit
        ``signoff/ota.toml`` on the extracted amplifier. The model shows a bow of the same kind
        (0.53 LSB at tt_1v80_27 and ss_1v62_85 before the driver's mend, against 0.48 and 0.78 LSB in
        that run over a sample of codes on an older commit); its fitted gain over the swing moves INL
-       by under 0.01 LSB (``inl_without_amplifier_gain_lsb``), and its cause was a last-bit residue
+       by under 0.02 LSB (``inl_without_amplifier_gain_lsb``), and its cause was a last-bit residue
        at the hand-over to T_del, mended in the driver (``doc/failures.md``, Driver); row ``inl``
        (``model``) at every corner
    * - F7
