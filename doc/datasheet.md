@@ -110,7 +110,7 @@ a last bit at VREFH left about 0.3 mV more on each half's cap than a last bit at
 drivers' enable fell at the edge that starts T_del while T_del reached the VREFL switch seven gates
 later. The search absorbed that residue into r and left the bow. The driver now takes its enable
 through a short delay, so the last bit hands over to VREFL through the bit's own path, and INL fell
-to 0.38 LSB at tt_1v80_27 and 0.43 LSB at ss_1v62_0 (`doc/failures.md`, Driver).
+to 0.37 LSB at tt_1v80_27 and 0.43 LSB at ss_1v62_0 (`doc/failures.md`, Driver; `doc/sweep_inl.md`: 0.30 to 0.43 LSB over the five corners, 0.76 LSB worst with the halves' mismatch drawn).
 <!-- model: end -->
 
 ## Using the macro
