@@ -35,43 +35,52 @@ Magic (15,640 um2 in four cells, `doc/core_layout.png`) and simulated from their
 
 ## Results
 
-All figures below come from one run: `.ci/run` (`signoff run` on every configuration) on a clean
-clone of commit f6127a7, on this project's 8-core machine with other work beside it, 18 minutes
-31 seconds and 123 core-minutes (each `cal` run 7.2 to 8.4 minutes). Figures of the benches that run
-with `bypass=1` moved between this run and one of the same decks before it, by up to 0.07 LSB
-(step error at tt_1v80_27: 0.27 there, 0.20 here); see `doc/failures.md`. The OTA, CMFB, hold switches
-and RC pair are simulated from their C-only extraction, the other blocks from schematics; "worst" is
-over the five locked corners (tt_1v80_27, ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0).
+All figures below come from one run: `.ci/run` (`make test`: `signoff run` on every configuration) on
+a clean clone of commit 4c0cb1e with an empty HOME, on this project's 8-core machine: exit 0, every
+configuration SIGNOFF PASS, 48 minutes 29 seconds and 220 core-minutes (user 218.6, system 1.8),
+with one other simulation beside it. That is over the 30-minute aim and over the 200 core-minutes
+that CI may take (listed in `signoff/pending` as ci_core_minutes). The OTA, CMFB, hold switches and
+RC pair are simulated from their C-only extraction, the other blocks from schematics; "worst" is over
+the five locked corners (tt_1v80_27, ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0). Every row at
+every corner, with its margin, is in `doc/datasheet.md`.
 
 | row (limit) | figure | bench |
 |---|---|---|
-| held output noise, 1 Hz to 1 MHz, estimate, extracted (150 uVrms) | 82.3 uVrms worst (ff_1v98_85), 58.0 best | `hold_noise` |
-| step error at the calibration pair (1 LSB) | 0.32 LSB worst (ff_1v98_0), 0.20 at tt_1v80_27 | `cal` |
-| eight-code ramp against its end line (1 LSB) | 0.48 LSB worst (ss_1v62_0), 0.42 at tt_1v80_27 | `cal` |
-| settling to 0.5 LSB after a full-scale step, extracted (2 us) | 1.03 us worst (ss_1v62_0) | `settle` |
-| wake-up to 0.5 LSB (30 us) | 25.3 us worst (ss_1v62_0), with radix 1.65 (M = 18) | `wake` |
-| power-down analog current (200 nA) | 6.4 nA worst (ff_1v98_85) | `pd` |
-| active current, analog plus logic (80 uA, typical) | not judged yet: analog part 53.6 uA at tt_1v80_27 while calibrating | `active`, `cal` |
-| INL (1 LSB), model agreement (0.5 LSB) | not built yet (the Python model) | `model` |
+| held output noise, 1 Hz to 1 MHz, estimate, extracted (150 uVrms; stretch 100) | 82.3 uVrms worst (ff_1v98_85), 58.0 best | `hold_noise` |
+| step error at the calibration pair (1 LSB) | 0.26 LSB worst (tt_1v80_27), 0.056 best | `cal` |
+| eight-code ramp against its end line (1 LSB) | 0.32 LSB worst (tt_1v80_27) | `cal` |
+| settling to 0.5 LSB after a full-scale step, extracted (2 us) | 1.02 us worst (ss_1v62_0) | `settle` |
+| wake-up to 0.5 LSB (30 us) | 25.3 us worst (ss_1v62_0), with the radix the macro calibrated | `wake` |
+| power-down analog current (200 nA) | 6.5 nA worst (ff_1v98_85) | `pd` |
+| active current, analog plus logic (80 uA, typical) | 71.9 uA at tt_1v80_27 while calibrating: analog 53.5, routed logic 18.4 (48.2 + 19.8 over the ramp) | `active` |
+| INL over all 1024 codes, model (1 LSB; stretch 0.5) | 0.43 LSB worst (ss_1v62_0), 0.30 best; over 100 calibrations with drawn decision noise 0.76 worst | `model` |
+| model against transistors, pair step error (0.5 LSB) | 0.074 LSB worst (ff_1v98_0) | `model` |
+| DNL, SNDR and noise estimate of the model (reported) | DNL 0.29 LSB worst; SNDR 61.3 to 61.7 dB (127 cycles over 4096 samples); 68 to 84 uVrms | `model` |
+| logic's self-checking bench (0 failures) | 0 | `logic` |
 | logic's outputs unknown after reset, Icarus (0) | 0 of 28 output bits | `reset` |
+| routed logic: setup slack at the slow corner, hold slack at the fast corner, 5 % derate (0 ns) | 791.4 ns and 0.157 ns; 0 routing, antenna and rule violations; 4,335 cells, 42,717 um2 | `flow` |
 | amplifier's DC gain over the swing (project row, 74 dB) | 75.2 dB worst (ss_1v62_85) | `ota_ac` |
-| phase margins: hold, reset, common mode (60 deg) | 96.2, 62.2, 90.3 deg worst | `ota_ac` |
+| phase margins: hold, reset, common mode, hold without loads (60 deg) | 96.2, 62.2, 90.3, 65.0 deg worst | `ota_ac` |
 | held droop over a refresh period, one node alone (project row, 0.25 LSB) | 0.23 LSB at ff_1v98_85 over 896 us | `droop` |
+| droop of each load over a frame (project row, 0.1 LSB) | 0.094 LSB at ff_1v98_85 | `droop` |
 | refresh spur on the floating loads (project row, 0.25 LSB) | 0.23 LSB at ff_1v98_85, once every 896 us (1.12 kHz) | `droop` |
-| held common mode against the references' mean (project row, 10 mV) | 5.0 mV worst (ss_1v62_85), references at 1.20 and 0.30 V | `vcm` |
-| summing nodes from either rail after release (project row, 0.1 V) | 0.22 V worst (`wake`, ff_1v98_85) | `wake`, `settle` |
-| step error, 4 mismatch samples (1 LSB) | 0.23 LSB worst | `cal` |
+| held common mode against the references' mean (project row, 10 mV) | 4.9 mV worst (ss_1v62_85), references at 1.20 and 0.30 V | `vcm` |
+| summing nodes from either rail (project rows, 0.1 V) | 0.22 V worst (`wake`, ff_1v98_85), 0.25 V (`settle`, ss_1v62_85) | `wake`, `settle` |
+| step error, 4 mismatch samples (1 LSB) | 0.32 LSB worst | `cal` |
 | comparator residual offset after auto-zero, 30 samples (0.25 mV) | 0.066 mV worst | `cmp_offset` |
 | radix difference of the halves, 30 samples, 3 sigma (0.024) | 0.0036 | `rc_tau` |
-| output offset before trim, 30 samples (reported) | sigma 0.11 mV (20 ns steps, which moved a held code by up to 0.7 mV against 5 ns in some samples of a separate run); -0.84 mV at tt_1v80_27 without mismatch | `offset`, `cal` |
-| power-down current, 30 samples (200 nA) | 0.65 nA worst | `pd` |
+| output offset before trim, 30 samples (reported) | sigma 0.072 mV | `offset` |
+| power-down current, 30 samples (200 nA) | 0.66 nA worst | `pd` |
+| planted faults | 3 of 3 caught: search_sign (logic bench), bias_startup (start-up), cmp_az_switch (model's INL); the drawn RC pair's fault caught by its LVS | `signoff run` |
 
-The radix found runs from 1.451 (ss_1v62_85) to 1.847 (ff_1v98_0) and the gain error from +0.17 to
-+1.48 %. Each drawn block passes its own configuration (DRC, LVS and one row, extracted), and the
-planted layout fault (a MIM unit left unconnected in the RC pair) is caught by LVS. Crossings of the
-ranges beyond the locked corners are in `doc/crossings.md`. What is not met or not built yet is
-listed in `signoff/pending`; design failures are in `doc/failures.md` and the review record in
-`doc/design_review.rst`.
+The radix found runs from 1.451 (ss_1v62_85, M = 22) to 1.846 (ff_1v98_0, M = 15) and the gain error
+from +0.14 to +1.45 %. The model's long sweep over the corners and mismatch draws is in
+`doc/sweep_inl.md` (run on commit 0a033aa, before the comparator deck's wider bisection, which does not
+change the nominal figures); INL drifts by 2.2 LSB at 37 C after a calibration at 27 C
+(`doc/datasheet.md`). Each drawn block passes its own configuration (DRC, LVS and one row, extracted).
+Crossings of the ranges beyond the locked corners are in `doc/crossings.md`. What is not met or not
+built is listed in `signoff/pending`; design failures are in `doc/failures.md` and the review record
+in `doc/design_review.rst`.
 
 ## Commands
 
@@ -109,9 +118,10 @@ OpenROAD (its stock flow under `FLOW_HOME`), Magic and `signoff` on the PATH:
 
 `signoff` is a tool this project needs: it runs the benches at the five locked corners, holds each
 figure to the specification's table and to the project's own rows, checks each drawn block's DRC and
-LVS, and plants the faults. Only its last line `SIGNOFF PASS` signs a configuration off. While rows
-of the specification remain unmet or unbuilt, they stand in `signoff/pending` with their reasons, and
-the macro's run ends `SIGNOFF OPEN`.
+LVS, and plants the faults. Only its last line `SIGNOFF PASS` signs a configuration off. A row of the
+specification that is unmet or unbuilt stands in `signoff/pending` with its reason, and the macro's
+run then ends `SIGNOFF OPEN`. In the run above every row was met and each configuration ended
+`SIGNOFF PASS`; `signoff/pending` holds only the project's own open items (keys without a colon).
 
 | configuration | kind | what it holds |
 |---|---|---|
