@@ -50,7 +50,7 @@ every corner, with its margin, is in `doc/datasheet.md`.
 | step error at the calibration pair (1 LSB) | 0.26 LSB worst (tt_1v80_27), 0.056 best | `cal` |
 | eight-code ramp against its end line (1 LSB) | 0.32 LSB worst (tt_1v80_27) | `cal` |
 | settling to 0.5 LSB after a full-scale step, extracted (2 us) | 1.02 us worst (ss_1v62_0) | `settle` |
-| wake-up to 0.5 LSB (30 us) | 25.3 us worst (ss_1v62_0), with the radix the macro calibrated | `wake` |
+| wake-up to 0.5 LSB (30 us) | 25.3 us worst (ss_1v62_0), with radix 1.65 loaded (M = 18) | `wake` |
 | power-down analog current (200 nA) | 6.5 nA worst (ff_1v98_85) | `pd` |
 | active current, analog plus logic (80 uA, typical) | 71.9 uA at tt_1v80_27 while calibrating: analog 53.5, routed logic 18.4 (48.2 + 19.8 over the ramp) | `active` |
 | INL over all 1024 codes, model (1 LSB; stretch 0.5) | 0.43 LSB worst (ss_1v62_0), 0.30 best; over 100 calibrations with drawn decision noise 0.76 worst | `model` |
