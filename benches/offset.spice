@@ -18,14 +18,14 @@ CLN outn 0 5p
 
 * 20 ns steps: settle's 5 ns steps resolve the step's settling, which this figure does not use;
 * at tt the two agree within 0.1 mV
-.tran 20n 75u
+.tran 20n 54u
 .control
 set num_threads=1
 save v(outp) v(outn)
 run
 let vdiff = v(outp) - v(outn)
-meas tran v_start find vdiff at=39u
-meas tran v_final find vdiff at=74u
+meas tran v_start find vdiff at=27u
+meas tran v_final find vdiff at=53u
 let offset_mv = (v_final + v_start)/2*1e3
 print offset_mv
 .endc

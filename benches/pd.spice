@@ -32,7 +32,9 @@ CLN outn 0 5p
 * lists its caps, which changes with every extraction; without, by 3 ppm, at 1.1 times the time
 * (doc/failures.md)
 .options klu bypass=0
-.tran 10n 60u
+* 50 ns steps: the clock's edges set the steps where the current moves; against 10 ns steps the
+* average moved by 1 % at tt_1v80_27 (0.660 and 0.653 nA), at 0.6 times the time
+.tran 50n 60u
 .control
 set num_threads=1
 run

@@ -20,15 +20,15 @@ CLN outn 0 5p
 * extraction lists its caps, which changes with every extraction; without, by 0.1 ns, at 1.2 times
 * the time (doc/failures.md)
 .options klu bypass=0
-.tran 5n 75u
+.tran 5n 54u
 .csparam vhalf = {vdd/2}
 .csparam vsup = {vdd}
 .control
 set num_threads=1
 run
 let vdiff = v(outp) - v(outn)
-meas tran t_flip when v(xdac.outsw)=$&vhalf rise=1 td=50u
-meas tran v_final find vdiff at=74u
+meas tran t_flip when v(xdac.outsw)=$&vhalf rise=1 td=30u
+meas tran v_final find vdiff at=53u
 * the last instant the error exceeds 0.5 LSB; a step that never settles reads the run's end
 let err = abs(vdiff - v_final)
 let t_last = vecmax(time*(err gt 0.78125m)*(time gt t_flip))
@@ -40,7 +40,7 @@ let sum_high = max(v(xdac.sump), v(xdac.sumn))
 let sum_low_v = vecmin(sum_low*awake + 9*(1 - awake))
 let sum_high_v = vecmax(sum_high*awake - 9*(1 - awake))
 let sum_margin_v = min(sum_low_v, vsup - sum_high_v)
-meas tran v_start find vdiff at=39u
+meas tran v_start find vdiff at=27u
 let step_v = v_final - v_start
 let offset_mv = (v_final + v_start)/2*1e3
 print settle_us sum_low_v sum_high_v sum_margin_v step_v offset_mv

@@ -21,16 +21,16 @@ CLN outn 0 5p
 * extraction lists its caps, which changes with every extraction; without, it held to seven digits,
 * at 1.3 times the time (doc/failures.md)
 .options klu bypass=0
-.tran 20n 64u
+.tran 20n 52u
 .control
 set num_threads=1
 save v(outp) v(outn) v(vrefh) v(vrefl)
 run
 let cm = (v(outp) + v(outn))/2
 let mean = (v(vrefh) + v(vrefl))/2
-meas tran cm_0 find cm at=39u
-meas tran cm_1023 find cm at=63.5u
-meas tran vcm_v find mean at=63.5u
+meas tran cm_0 find cm at=27u
+meas tran cm_1023 find cm at=51.5u
+meas tran vcm_v find mean at=51.5u
 let cm_err_mv = max(abs(cm_0 - vcm_v), abs(cm_1023 - vcm_v))*1e3
 print vcm_v cm_0 cm_1023 cm_err_mv
 .endc

@@ -9,18 +9,19 @@ RREFH refh vrefh 100
 RREFL refl vrefl 100
 
 * BENCH INPUTS
-* reset released under PD, which the logic's start-up work outlasts; PD again over 190..210 us (code 1023
-* held) and 390..410 us (code 0 held, loaded at cycle 300)
+* reset released under PD, which the logic's start-up work outlasts (radix and code 1023 translated by
+* about 95 us); PD again over 170..190 us (code 1023 held) and 330..350 us (code 0 held, loaded at cycle
+* 256 and converted by about 300 us)
 VCLK clk_s 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
 VRST rstn_s 0 pwl(0 0 4u 0 4.002u {vddd})
-VPD pd_s 0 pwl(0 {vddd} 130.2u {vddd} 130.202u 0 190.2u 0 190.202u {vddd} 210.2u {vddd} 210.202u 0
-+ 390.2u 0 390.202u {vddd} 410.2u {vddd} 410.202u 0)
+VPD pd_s 0 pwl(0 {vddd} 110.2u {vddd} 110.202u 0 170.2u 0 170.202u {vddd} 190.2u {vddd} 190.202u 0
++ 330.2u 0 330.202u {vddd} 350.2u {vddd} 350.202u 0)
 RCLK clk_s clk 200
 RRST rstn_s rstn 200
 RPD pd_s pd 200
 
 * LOGIC
-* wake_cosim: the macro's logic, which loads radix 1.65 and code 1023 after reset, and code 0 at cycle 300
+* wake_cosim: the macro's logic, which loads radix 1.65 and code 1023 after reset, and code 0 at cycle 256
 .model dut d_cosim simulation="$ROOT/build/cosim/wake_cosim.so"
 .model tologic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd}
 .model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=2n t_fall=2n
@@ -48,7 +49,7 @@ CLN outn 0 5p
 * the amplifier's extraction lists its caps, which changes with every extraction; without, by 2.5 ns and
 * 6 uV, at 1.3 times the time (doc/failures.md)
 .options klu bypass=0
-.tran 20n 470u
+.tran 20n 410u
 .control
 set num_threads=1
 save v(outp) v(outn) v(pd) v(xdac.sump) v(xdac.sumn)
@@ -58,15 +59,15 @@ let vdiff = v(outp) - v(outn)
 * WAKE TIMES
 * the last instant each error exceeds 0.5 LSB, up to the window's end: a run that never settles reads
 * the whole window. A macro that did not hold both codes before power-down reads the whole window too
-meas tran v_before_1023 find vdiff at=189u
-meas tran v_before_0 find vdiff at=389u
+meas tran v_before_1023 find vdiff at=169u
+meas tran v_before_0 find vdiff at=329u
 let err_1023 = abs(vdiff - v_before_1023)
 let err_0 = abs(vdiff - v_before_0)
-let t_1023 = vecmax(time*(err_1023 gt 0.78125m)*(time gt 210.2u)*(time lt 290u) + 210.2u*(time le 210.2u))
-let t_0 = vecmax(time*(err_0 gt 0.78125m)*(time gt 410.2u)*(time lt 470u) + 410.2u*(time le 410.2u))
+let t_1023 = vecmax(time*(err_1023 gt 0.78125m)*(time gt 190.2u)*(time lt 250u) + 190.2u*(time le 190.2u))
+let t_0 = vecmax(time*(err_0 gt 0.78125m)*(time gt 350.2u)*(time lt 410u) + 350.2u*(time le 350.2u))
 let held = (v_before_1023 gt 0.6)*(v_before_0 lt -0.6)
-let wake_1023_us = held*(t_1023 - 210.2u)*1e6 + (1 - held)*79.8
-let wake_0_us = held*(t_0 - 410.2u)*1e6 + (1 - held)*59.8
+let wake_1023_us = held*(t_1023 - 190.2u)*1e6 + (1 - held)*59.8
+let wake_0_us = held*(t_0 - 350.2u)*1e6 + (1 - held)*59.8
 let wake_us = max(wake_1023_us, wake_0_us)
 
 * SUMMING NODES

@@ -1,5 +1,5 @@
 module wake_cosim #(
-  parameter int SECOND = 300  // cycle of the code 0 load; 0 for none
+  parameter int SECOND = 256  // cycle of the code 0 load; 0 for none
 ) (
   input  logic [3:0] in,   // {cmp, pd, rst_n, clk}, clk = in[0]
   output logic [7:0] out   // {busy, latch, az, keep, conv, drv_en, bit_n, bit_p}, bit_p = out[0]

@@ -18,20 +18,22 @@ FRAMES = [
     "111111111111",
     "000000000000",
 ]
+# the wake frame ends at 18 us; each fitted frame holds conv for 13 us and the next starts 2 us later
 WAKE_FRAME_US = 5.0
-FIRST_FRAME_US = 31.0
-FRAME_PERIOD_US = 16.0
+FIRST_FRAME_US = 24.0
+FRAME_PERIOD_US = 15.0
 EDGE_NS = 2.0
 RELEASE_US = 1.0
 
 # READING THE RUN
-# the bits are fitted on an even 5 ns grid (the run's time-step limit). Each frame's sample is the
-# cap voltage at the reset's opening, read on the simulator's own points, which must be finer there
-# than SAMPLE_STEP_NS: the flip follows the opening within a few ns (the cap moves from 2.5 ns on at
-# ff_1v98_0) and swings the cap by up to 30 mV; a reading interpolated across it (as on a 5 ns grid)
-# is no sample. Readings from 5 ns before the opening to 2 ns after it give the same fit within 3e-4
-# LSB (bench `model` runs at ff_1v98_0, tt_1v80_27 37 C and ss_1v62_0), so the opening's exact
-# instant does not matter
+# the bits are fitted on an even 5 ns grid, interpolated from the run's own points (10 ns apart at
+# most: at tt_1v80_27 a 5 ns bound moved INL and the pair's step error by under 0.001 LSB). Each
+# frame's sample is the cap voltage at the reset's opening, read on the simulator's own points,
+# which must be finer there than SAMPLE_STEP_NS: the flip follows the opening within a few ns (the
+# cap moves from 2.5 ns on at ff_1v98_0) and swings the cap by up to 30 mV; a reading interpolated
+# across it (as on a 5 ns grid) is no sample. Readings from 5 ns before the opening to 2 ns after it
+# give the same fit within 3e-4 LSB (bench `model` runs at ff_1v98_0, tt_1v80_27 37 C and ss_1v62_0),
+# so the opening's exact instant does not matter
 GRID_US = 0.005
 SAMPLE_STEP_NS = 0.5
 
@@ -76,7 +78,7 @@ def write_frames(path, vdd):
 
 def read_wave(path):
     """Columns of wrdata with a header row: time, cap_p, cap_n, rst, tdel, conv, at the simulator's own
-    time points (finer than the 5 ns limit at every edge)."""
+    time points (finer than the 10 ns limit at every edge)."""
     data = np.loadtxt(path, skiprows=1)
     if data.ndim != 2 or data.shape[1] != 6 or data.shape[0] < 1000:
         raise ValueError(f"{path}: expected six columns of a whole run, got shape {data.shape}")

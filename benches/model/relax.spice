@@ -43,14 +43,16 @@ VCBP cbotp 0 dc 0.8 ac 1
 VCBN cbotn 0 dc 0.8 ac 0
 XCAPS 0 cdrvp ctopp cbotp cdrvn ctopn cbotn rc_pair
 
-.options klu
-.tran 5n FRAMES_END 0 5n
+* chgtol=1e-13, as in cal: half the timepoints; at tt_1v80_27 the fitted INL and step error moved by
+* 0.0001 and 0.0005 LSB against the default
+.options klu chgtol=1e-13
+.tran 10n FRAMES_END 0 10n
 .control
 set num_threads=1
 save v(xdac.topp) v(xdac.sumn) v(xdac.topn) v(xdac.sump) v(xdac.rst) v(xdac.tdel) v(conv)
 run
 * the simulator's own time points, not a linearized grid: at the edges of T_del and the reset they
-* are far finer than the 5 ns bound, so model/relax_fit.py times T_del and reads each sample at the
+* are far finer than the 10 ns bound, so model/relax_fit.py times T_del and reads each sample at the
 * reset's opening, ahead of the flip's swing
 let cap_p = v(xdac.topp) - v(xdac.sumn)
 let cap_n = v(xdac.topn) - v(xdac.sump)

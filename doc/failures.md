@@ -303,3 +303,31 @@ bypass and the E2 runs of the short benches went beside a full CI run.
 | wake | 0 | E1 | 25.11094, 25.09184, 0.254172, -0.8067815 V | 172 |
 | wake | 1 | E2 | 25.10258, 25.10014, 0.253900, -0.8067332 V | 142 |
 | wake | 0 | E2 | 25.11334, 25.09863, 0.254169, -0.8067715 V | 181 |
+
+- **CI took 220 core-minutes, over the 200 it may take** (clean-clone run of commit 4c0cb1e: 48 min
+  29 s on 8 cores). Cause: the model bench (about 6.6 minutes a corner) runs ten times, five for its
+  rows and five for its planted fault, and its two decks spent most of their time on timepoints the
+  fit does not need: the relaxation deck ran seven frames at a 5 ns step bound with idle gaps of 13
+  and 3 us, and the transistor pair ran at the default chgtol; `offset`, `pd` and `wake` spent a
+  third of their runs in idle time or at a step bound the figure does not use. Fix: the relaxation
+  deck runs with a 10 ns bound, its first fitted frame at 24 us and frames 15 us apart, both model
+  decks with chgtol = 1e-13 (as `cal`); the two held frames of `settle`, `vcm` and `offset` are 5 us
+  apart instead of 17 (runs end at 54, 52 and 54 us); `pd` steps at 50 ns; `wake` releases power-down
+  at 110 us and holds each code 20 us less. Runs of the changed decks at tt_1v80_27 against the
+  decks before (`signoff sim signoff/yucca.toml BENCH --corner tt_1v80_27`, and the decks run alone in
+  copies of their run folders; user CPU seconds from `/usr/bin/time`, beside other runs):
+
+| bench or deck | before | after | CPU s before, after |
+|---|---|---|---|
+| model, relaxation deck | INL 0.3720, step error 0.2890 LSB | 0.3715, 0.2878 (with the pair below: agreement 0.0350) | 178, 85 |
+| model, transistor pair | step error 0.25329 LSB | 0.24973 | 161, 92 |
+| model, five corners | INL 0.304 to 0.428, agreement 0.074 worst (CI of 4c0cb1e) | 0.306 to 0.426, 0.086 worst | about 2000, 1001 |
+| settle | settle_us 0.79446, sum_margin_v 0.27297 (CI of 4c0cb1e) | 0.79450, 0.27297 | |
+| vcm | cm_err_mv 3.0002 (CI of 4c0cb1e) | 3.0399 | |
+| offset, sample 1 | offset_mv -0.1276 | -0.1277 | 42, 41 (sigma of 30: 0.0724, 0.0720 mV) |
+| pd | i_vdda_na 0.6534 | 0.6602 | 22, 13 |
+| wake | wake_us 25.1024, sum_margin_v 0.25418 (CI of 4c0cb1e) | 25.1038, 0.25419 | |
+
+  chgtol = 1e-13 was also tried on `offset` (default bypass): the offset moved from -0.128 to
+  -0.682 mV, so `offset` keeps the default. bypass = 1 on the pair (121 s) moved its step error by
+  0.007 LSB and was not taken: the note above found bypass reading the step error low.
