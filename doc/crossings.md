@@ -40,10 +40,23 @@ own rows. The tt_1v80_27_rclow `settle` run had not finished when this table was
   temperature (514 ppm/K) and with the process corner as well as with the passives, so the
   extracted r0 spans 1.426 to 1.955 over the crossings against 1.462 to 1.872 over the locked corners.
   The top end stays under 2, which is what the drawn tau was sized for. The bottom end, at fast
-  transistors, 85 C and high passives, falls under the 1.465 that 22-bit frames resolve and under the
-  1.44 of the RC pair's own row. The logic's M register holds 25 steps, but its search frames and
-  translation stop at 22, so the least weight there is 0.7 of a 12-bit LSB instead of under 0.5. This
-  case is listed in `signoff/pending` (`crossing_radix_low`): the mend is 24-bit frames in the logic.
+  transistors, 85 C and high passives, falls under the 1.44 of the RC pair's own row, and the
+  calibration there finds 1.417. The logic's search frames and its M stop at 22 steps, whose least
+  weight stays under half a 12-bit LSB only down to 1.453 (the chain's own test); at 1.417 it is 0.8
+  of a 12-bit LSB. The macro still meets the specification there, in runs at ff_1v62_85_rchigh on
+  commit 9968435 with `cal`, `wake` and `model` under temporary entries in this configuration (the
+  `wake` stimulus loading radix 1.426 in place of 1.65): step error 0.027 LSB, ramp 0.25 LSB, radix
+  1.4167 with M = 22 (`cal`); wake 29.3 us, summing nodes 0.225 V from the rails (`wake`); INL 0.42
+  LSB over all codes, agreement 0.003 LSB (`model`).
+  Tried: search frames and M run to 24 steps (a copy of the logic with 24 in place of 22, the same
+  three runs): INL falls to 0.34 LSB, but each step adds a cycle to the wake frame, and the wake
+  takes 31.3 us with the radix 1.417 (M = 24) and 30.3 us with 1.426 (M = 23), over the 30 us row;
+  the calibration took 1.03 ms instead of 0.96. A smaller tau would lift the bottom end only by
+  pushing the top one (1.955 at ss_1v62_0_rclow) past 2, where the weights leave gaps: a change of
+  tau scales ln r0 at both ends alike, and over the crossings ln r0 runs from 0.349 to 0.670, a ratio
+  of 1.92, while 22 steps and r0 under 2 allow 0.374 to 0.693, a ratio of 1.85.
+  So the 22-step logic stays, and the case is listed in `signoff/pending` (`crossing_radix_low`)
+  with these figures.
 - **The reset loop's phase margin is smallest with low passives**, where the 0.6 pF MIM compensation
   caps are low: 60.6 deg at ss_1v62_0_rclow. It is met, with little to spare.
 - T_del follows the RC by design (it is timed by the same res_high_po and MIM), so its 261 ns at the

@@ -217,9 +217,12 @@ about 3 K. A calibration takes about 0.96 ms.
 - **Refresh spur.** Every refresh period (896 cycles, 1.12 kHz at 1 MHz) the frame floats the loads
   and flips them back: the held difference moves by up to the figure of row `refresh_spur`
   (limit 0.25 LSB) and returns.
-- **Radix range.** The search resolves r0 down to 1.465 with 22-bit frames. At the crossing of the
-  ranges where passives are high and the supply low at 85 C, the extracted RC gives r0 = 1.426, below
-  it (`doc/crossings.md`, listed in `signoff/pending` as crossing_radix_low).
+- **Radix range.** With frames of 22 steps the least weight stays under half a 12-bit LSB down to a
+  radix of 1.453. At the crossing of the ranges where passives are high and the supply low at 85 C,
+  the calibration finds 1.417, where the least weight is 0.8 of a 12-bit LSB; the macro still meets
+  its rows there (INL 0.42 LSB from the model, wake 29.3 us, step error 0.027 LSB), and 24-step
+  frames would take the wake over 30 us (`doc/crossings.md`, listed in `signoff/pending` as
+  crossing_radix_low).
 - **Offset.** The output offset before trim is reported and bound nowhere (row offset_mismatch).
 - **Noise in the search.** Each search decision compares two held samples with their own kT/C and
   the comparator's noise; the model's figures over 100 calibrations with drawn noise give the spread
