@@ -36,10 +36,10 @@ Magic (15,640 um2 in four cells, `doc/core_layout.png`) and simulated from their
 ## Results
 
 All figures below come from one run: `.ci/run` (`make test`: `signoff run` on every configuration) on
-a clean clone of commit 4c0cb1e with an empty HOME, on this project's 8-core machine: exit 0, every
-configuration SIGNOFF PASS, 48 minutes 29 seconds and 220 core-minutes (user 218.6, system 1.8),
-with one other simulation beside it. That is over the 30-minute aim and over the 200 core-minutes
-that CI may take (listed in `signoff/pending` as ci_core_minutes). The OTA, CMFB, hold switches and
+a clean clone of commit 788b37d with an empty HOME, on this project's 8-core machine: exit 0, every
+configuration SIGNOFF PASS, 36 minutes 3 seconds and 171 core-minutes (user 169.1, system 1.6), within
+the 200 core-minutes that CI may take and over its 30-minute aim (listed in `signoff/pending` as
+ci_wall_time). The OTA, CMFB, hold switches and
 RC pair are simulated from their C-only extraction, the other blocks from schematics; "worst" is over
 the five locked corners (tt_1v80_27, ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0). Every row at
 every corner, with its margin, is in `doc/datasheet.md`.
@@ -53,8 +53,8 @@ every corner, with its margin, is in `doc/datasheet.md`.
 | wake-up to 0.5 LSB (30 us) | 25.3 us worst (ss_1v62_0), with radix 1.65 loaded (M = 18) | `wake` |
 | power-down analog current (200 nA) | 6.5 nA worst (ff_1v98_85) | `pd` |
 | active current, analog plus logic (80 uA, typical) | 71.9 uA at tt_1v80_27 while calibrating: analog 53.5, routed logic 18.4 (48.2 + 19.8 over the ramp) | `active` |
-| INL over all 1024 codes, model (1 LSB; stretch 0.5) | 0.43 LSB worst (ss_1v62_0), 0.30 best; over 100 calibrations with drawn decision noise 0.76 worst | `model` |
-| model against transistors, pair step error (0.5 LSB) | 0.074 LSB worst (ff_1v98_0) | `model` |
+| INL over all 1024 codes, model (1 LSB; stretch 0.5) | 0.43 LSB worst (ss_1v62_0), 0.31 best; over 100 calibrations with drawn decision noise 0.76 worst | `model` |
+| model against transistors, pair step error (0.5 LSB) | 0.086 LSB worst (ff_1v98_0) | `model` |
 | DNL, SNDR and noise estimate of the model (reported) | DNL 0.29 LSB worst; SNDR 61.3 to 61.7 dB (127 cycles over 4096 samples); 68 to 84 uVrms | `model` |
 | logic's self-checking bench (0 failures) | 0 | `logic` |
 | logic's outputs unknown after reset, Icarus (0) | 0 of 28 output bits | `reset` |
@@ -70,7 +70,7 @@ every corner, with its margin, is in `doc/datasheet.md`.
 | comparator residual offset after auto-zero, 30 samples (0.25 mV) | 0.066 mV worst | `cmp_offset` |
 | radix difference of the halves, 30 samples, 3 sigma (0.024) | 0.0036 | `rc_tau` |
 | output offset before trim, 30 samples (reported) | sigma 0.072 mV | `offset` |
-| power-down current, 30 samples (200 nA) | 0.66 nA worst | `pd` |
+| power-down current, 30 samples (200 nA) | 0.67 nA worst | `pd` |
 | planted faults | 3 of 3 caught: search_sign (logic bench), bias_startup (start-up), cmp_az_switch (model's INL); the drawn RC pair's fault caught by its LVS | `signoff run` |
 
 The radix found runs from 1.451 (ss_1v62_85, M = 22) to 1.846 (ff_1v98_0, M = 15) and the gain error
@@ -78,7 +78,10 @@ from +0.14 to +1.45 %. The model's long sweep over the corners and mismatch draw
 `doc/sweep_inl.md` (run on commit 0a033aa, before the comparator deck's wider bisection, which does not
 change the nominal figures); INL drifts by 2.2 LSB at 37 C after a calibration at 27 C
 (`doc/datasheet.md`). Each drawn block passes its own configuration (DRC, LVS and one row, extracted).
-Crossings of the ranges beyond the locked corners are in `doc/crossings.md`. What is not met or not
+Crossings of the ranges beyond the locked corners are in `doc/crossings.md`: at the fast, hot,
+low-supply one with high passives the radix falls to 1.417, where 22-step frames leave a least weight
+of 0.8 of a 12-bit LSB; the macro's rows still hold there (INL 0.42 LSB, wake 29.3 us), and the case
+is listed. What is not met or not
 built is listed in `signoff/pending`; design failures are in `doc/failures.md` and the review record
 in `doc/design_review.rst`.
 

@@ -43,7 +43,8 @@ own rows. The tt_1v80_27_rclow `settle` run had not finished when this table was
   transistors, 85 C and high passives, falls under the 1.44 of the RC pair's own row, and the
   calibration there finds 1.417. The logic's search frames and its M stop at 22 steps, whose least
   weight stays under half a 12-bit LSB only down to 1.453 (the chain's own test); at 1.417 it is 0.8
-  of a 12-bit LSB. The macro still meets the specification there, in runs at ff_1v62_85_rchigh on
+  of a 12-bit LSB (at the locked corner ss_1v62_85, where CI's calibration finds 1.451, it is 0.51,
+  from the model's copy of the logic's chain). The macro still meets the specification there, in runs at ff_1v62_85_rchigh on
   commit 9968435 with `cal`, `wake` and `model` under temporary entries in this configuration (the
   `wake` stimulus loading radix 1.426 in place of 1.65): step error 0.027 LSB, ramp 0.25 LSB, radix
   1.4167 with M = 22 (`cal`); wake 29.3 us, summing nodes 0.225 V from the rails (`wake`); INL 0.42

@@ -331,3 +331,6 @@ bypass and the E2 runs of the short benches went beside a full CI run.
   chgtol = 1e-13 was also tried on `offset` (default bypass): the offset moved from -0.128 to
   -0.682 mV, so `offset` keeps the default. bypass = 1 on the pair (121 s) moved its step error by
   0.007 LSB and was not taken: the note above found bypass reading the step error low.
+  Result: the clean-clone CI run of commit 788b37d took 171 core-minutes (user 169.1, system 1.6)
+  and 36 minutes 3 seconds, every configuration SIGNOFF PASS; the planted faults' phase took 613 s
+  instead of 1118 s.
