@@ -105,7 +105,8 @@ the twelve-step search (shaded), then codes 0 .. 1023 in eight steps and the cal
 ![calibration and held ramp](cal_ramp.png)
 
 **Wake from power-down** (`doc/wake.png`, `doc/plots/plots.py wake` after `signoff sim
-signoff/yucca.toml wake --corner tt_1v80_27`; transistors): held codes across two power-downs.
+signoff/yucca.toml wake --corner tt_1v80_27` on commit e67145c; transistors): held codes across two
+power-downs, released at 110, 190 and 350 us.
 
 ![wake](wake.png)
 
