@@ -9,9 +9,10 @@ RREFH refh vrefh 100
 RREFL refl vrefl 100
 
 * BENCH INPUTS
-* reset released under PD, which the logic's start-up work outlasts (radix and code 1023 translated by
-* about 95 us); PD again over 170..190 us (code 1023 held) and 330..350 us (code 0 held, loaded at cycle
-* 256 and converted by about 300 us)
+* reset released under PD, which the logic's start-up work outlasts (released at 110 us instead of
+* 130, the wake read 25.104 us at tt_1v80_27 against 25.102, so that work is done by then); PD again
+* over 170..190 us (code 1023 held) and 330..350 us (code 0 held, loaded at cycle 256 and converted by
+* about 300 us)
 VCLK clk_s 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
 VRST rstn_s 0 pwl(0 0 4u 0 4.002u {vddd})
 VPD pd_s 0 pwl(0 {vddd} 110.2u {vddd} 110.202u 0 170.2u 0 170.202u {vddd} 190.2u {vddd} 190.202u 0

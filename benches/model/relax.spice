@@ -43,8 +43,8 @@ VCBP cbotp 0 dc 0.8 ac 1
 VCBN cbotn 0 dc 0.8 ac 0
 XCAPS 0 cdrvp ctopp cbotp cdrvn ctopn cbotn rc_pair
 
-* chgtol=1e-13, as in cal: half the timepoints; at tt_1v80_27 the fitted INL and step error moved by
-* 0.0001 and 0.0005 LSB against the default
+* chgtol=1e-13, as in cal: 0.62 times the timepoints; at tt_1v80_27 the fitted INL and step error
+* moved by 0.0001 and 0.0005 LSB against the default
 .options klu chgtol=1e-13
 .tran 10n FRAMES_END 0 10n
 .control
