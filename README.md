@@ -39,7 +39,7 @@ All figures below come from one run: `.ci/run` (`make test`: `signoff run` on ev
 a clean clone of commit 788b37d with an empty HOME, on this project's 8-core machine: exit 0, every
 configuration SIGNOFF PASS, 36 minutes 3 seconds and 171 core-minutes (user 169.1, system 1.6), within
 the 200 core-minutes that CI may take and over its 30-minute aim (listed in `signoff/pending` as
-ci_wall_time). The OTA, CMFB, hold switches and
+ci_time; two later clean-clone runs of the same decks took 164 and 195 core-minutes). The OTA, CMFB, hold switches and
 RC pair are simulated from their C-only extraction, the other blocks from schematics; "worst" is over
 the five locked corners (tt_1v80_27, ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0). Every row at
 every corner, with its margin, is in `doc/datasheet.md`.

@@ -333,4 +333,6 @@ bypass and the E2 runs of the short benches went beside a full CI run.
   0.007 LSB and was not taken: the note above found bypass reading the step error low.
   Result: the clean-clone CI run of commit 788b37d took 171 core-minutes (user 169.1, system 1.6)
   and 36 minutes 3 seconds, every configuration SIGNOFF PASS; the planted faults' phase took 613 s
-  instead of 1118 s.
+  instead of 1118 s. Two more clean-clone runs of the same decks took 164 core-minutes (commit
+  8baeada, 33 min 38 s) and 195 (commit 7179a35, 39 min 34 s, nothing beside it): the margin under
+  200 is thin, and listed (`ci_time` in `signoff/pending`).
