@@ -8,12 +8,14 @@ XRSNN SUMP RST OAN VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 p
 XRSNP SUMP RSTB OAN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FLIP SWITCHES
-* top plate to its own output; a few kOhm in series with 2 pF stays far above the loop's crossover
-XFPN TOPP FLIP OAP VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFPP TOPP FLIPB OAP VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFNN TOPN FLIP OAN VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFNP TOPN FLIPB OAN VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
+* top plate to its own output; a few kOhm in series with 2 pF stays far above the loop's crossover.
+* lvt, because a regular pair near 0.9 V has up to 950 kOhm at 1.62 V and 0 C, whose noise and the
+* loop's lost feedback at high frequency land on the held output (doc/failures.md); off, both gates
+* are reversed by 0.4 V or more against the 0.36..1.24 V the plates see
+XFPN TOPP FLIP OAP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFPP TOPP FLIPB OAP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFNN TOPN FLIP OAN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFNP TOPN FLIPB OAN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * OUTPUT SWITCHES
 * the loads join through 60 kOhm first, so the old load value can't drag the output (and the summing
 * node behind the cap) towards a rail; the strong switch closes 0.2 to 0.3 us later on the remainder.

@@ -9,11 +9,13 @@ rrefh refh_source refh 100
 vrefl refl_source 0 0.36
 rrefl refl_source refl 100
 vidle idle 0 0
+von on 0 {vdd}
+vcentre centre 0 0.8
 
 * HOLD WITH LOADS
-* each output feeds the opposite summing node through 2 pF and a flip switch; the inductors only fix
-* the summing nodes' DC level; the loop probes sit at the OTA's inputs (differential) and at its
-* CMFB pin (common mode)
+* each output feeds the opposite summing node through 2 pF and the hold switch cell's flip switch, and
+* its load through the output switches; the inductors only fix the summing nodes' DC level; the loop
+* probes sit at the OTA's inputs (differential) and at its CMFB pin (common mode)
 xbias_hold vdda 0 pd ibias_hold comparator_hold bias
 xcomparator_hold comparator_hold comparator_hold vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 xota_hold vdda_hold 0 inp_hold inn_hold oap_hold oan_hold gate_hold vbcm_hold pd ibias_hold ota
@@ -24,8 +26,7 @@ xcmfb_hold vdda 0 oap_hold oan_hold cmfb_hold vbcm_hold refh refl refresh_b_hold
 rsense_p_hold oap_hold sense_hold 1e10
 rsense_n_hold oan_hold sense_hold 1e10
 vshift_hold sense_hold cmfb_hold 0
-rflip_p_hold oap_hold top_p_hold 2k
-rflip_n_hold oan_hold top_n_hold 2k
+xswitch_hold vdda 0 top_p_hold top_n_hold sump_hold sumn_hold oap_hold oan_hold outp_hold outn_hold idle on on idle on idle on idle pd on holdsw
 xcap_p_hold top_p_hold sumn_hold sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcap_n_hold top_n_hold sump_hold sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 lfix_p_hold oap_hold sumn_hold 1e12
@@ -36,8 +37,6 @@ iinject_p_hold 0 sump_hold dc 0 ac 0
 iinject_n_hold 0 sumn_hold dc 0 ac 0
 cwire_p_hold oap_hold 0 0.3p
 cwire_n_hold oan_hold 0 0.3p
-rswitch_p_hold oap_hold outp_hold 3k
-rswitch_n_hold oan_hold outn_hold 3k
 cload_p_hold outp_hold 0 5p
 cload_n_hold outn_hold 0 5p
 
@@ -52,8 +51,10 @@ xcmfb_bare vdda 0 oap_bare oan_bare cmfb_bare vbcm_bare refh refl refresh_b_bare
 rsense_p_bare oap_bare sense_bare 1e10
 rsense_n_bare oan_bare sense_bare 1e10
 vshift_bare sense_bare cmfb_bare 0
-rflip_p_bare oap_bare top_p_bare 2k
-rflip_n_bare oan_bare top_n_bare 2k
+xswitch_bare vdda 0 top_p_bare top_n_bare sump_bare sumn_bare oap_bare oan_bare outp_bare outn_bare idle on on idle idle on idle on pd on holdsw
+* output switches open: only a DC level on the cell's load side
+rout_p_bare outp_bare centre 1e12
+rout_n_bare outn_bare centre 1e12
 xcap_p_bare top_p_bare sumn_bare sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcap_n_bare top_n_bare sump_bare sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 lfix_p_bare oap_bare sumn_bare 1e12
@@ -66,7 +67,7 @@ cwire_p_bare oap_bare 0 0.3p
 cwire_n_bare oan_bare 0 0.3p
 
 * UNITY-GAIN RESET
-* each summing node is switched to the opposite output and carries its cap, whose top plate sees
+* each summing node is switched to the opposite output by the cell's reset switch and carries its cap, whose top plate sees
 * 1 MOhm to the driver
 xbias_reset vdda 0 pd ibias_reset comparator_reset bias
 xcomparator_reset comparator_reset comparator_reset vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1
@@ -78,8 +79,9 @@ xcmfb_reset vdda 0 oap_reset oan_reset cmfb_reset vbcm_reset refh refl refresh_b
 rsense_p_reset oap_reset sense_reset 1e10
 rsense_n_reset oan_reset sense_reset 1e10
 vshift_reset sense_reset cmfb_reset 0
-rreset_p oap_reset sumn_reset 2k
-rreset_n oan_reset sump_reset 2k
+xswitch_reset vdda 0 top_p_reset top_n_reset sump_reset sumn_reset oap_reset oan_reset outp_reset outn_reset on idle idle on idle on idle on pd on holdsw
+rout_p_reset outp_reset centre 1e12
+rout_n_reset outn_reset centre 1e12
 xcap_p_reset top_p_reset sumn_reset sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcap_n_reset top_n_reset sump_reset sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 rdrive_p top_p_reset refl 1meg
@@ -238,6 +240,8 @@ echo "dc_gain_centre_db = $&dc_gain_centre_db"
 * a 0.8 V differential step in the injection sources; each output moves 0.4 V into its load
 alter vinject_p_hold dc = 0
 alter vinject_n_hold dc = 0
+* KLU: with the real reset switches the default solver fails the first step at tt_1v80_27
+option klu
 tran 2n 6u
 meas tran i_ota avg i(vdda_hold) from = 0.5u to = 1.9u
 * 20 to 80 % of each output's own step, from its level just before the step to its level 0.8 us

@@ -43,6 +43,13 @@ let sum_margin_v = min(sum_low_v, vsup - sum_high_v)
 meas tran v_start find vdiff at=27u
 let step_v = v_final - v_start
 let offset_mv = (v_final + v_start)/2*1e3
-print settle_us sum_low_v sum_high_v sum_margin_v step_v offset_mv
+
+* no full-scale step, no figure: a run where nothing steps would read a settling time of zero
+print step_v
+if abs(step_v - 1.6) gt 0.05
+  echo settle: the held step is not 1.6 V within 0.05 V, no figure
+else
+  print settle_us sum_low_v sum_high_v sum_margin_v offset_mv
+end
 .endc
 .end
