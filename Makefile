@@ -17,8 +17,16 @@ include rtl/logic.mk
 include flow/flow.mk
 
 # MAIN JOB
+# the nominal case alone (signoff sim would also run the bench's mismatch samples), then its figures
+CAL_LOG = build/signoff/yucca.sim.cal/spec/cal/tt_1v80_27/run.log
 typ: cosim layouts
-	signoff sim $(CONFIG) cal --corner tt_1v80_27
+	signoff sim $(CONFIG) cal --corner tt_1v80_27 --samples 0
+	@awk -F ' = ' '$$1 ~ /^(radix|m_bits|pair_code_b|step_error_lsb|ramp_err_lsb|gain_error_pct|offset_mv|i_cal_ua|i_ramp_ua)$$/ \
+	  { value[$$1] = $$2 } END { \
+	  printf "\nmake typ, tt_1v80_27, the whole macro on transistors (drawn blocks extracted)\n"; \
+	  split("radix m_bits pair_code_b step_error_lsb ramp_err_lsb gain_error_pct offset_mv i_cal_ua i_ramp_ua", names, " "); \
+	  for (i = 1; i <= 9; i++) { if (!(names[i] in value)) { print "missing figure " names[i]; bad = 1 } \
+	    else printf "  %-16s %s\n", names[i], value[names[i]] } exit bad }' $(CAL_LOG)
 
 hold-noise: layouts
 	signoff sim $(CONFIG) hold_noise --corner $(CORNER)
@@ -100,7 +108,7 @@ test: model-test cosim layouts
 # the model fitted from the corner's own block runs, then the calibration pair in transistors at the
 # radix its search finds; the bench's whole output is in its command.log
 MODEL_LOG     = build/signoff/yucca.sim.model/spec/model/$(CORNER)/command.log
-MODEL_FIGURES = relax_fit_error_lsb|inl_lsb|dnl_lsb|sndr_db|noise_uvrms|step_error_lsb|step_error_tr_lsb|agree_lsb
+MODEL_FIGURES = relax_fit_error_lsb|inl_lsb|inl_noiseless_lsb|radix_code|best_radix_code|dnl_lsb|sndr_db|noise_uvrms|step_error_lsb|step_error_tr_lsb|agree_lsb
 model: cosim layouts
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	@grep -E '^($(MODEL_FIGURES)) = ' $(MODEL_LOG)

@@ -44,7 +44,8 @@ XDWPP wp OUTSW wp VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12
 XDWNP wn OUTSW wn VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * POWER-DOWN TIE
-* OUTP to OUTN only: zero across the cell and no path to a rail
-XTYN OUTP PD OUTN VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTYP OUTP PDB OUTN VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* OUTP to OUTN only: zero across the cell and no path to a rail. lvt, because a regular pair has up
+* to 1.3 MOhm near 0.9 V at 1.62 V and 0 C (switch_ron); off, both gates are reversed by 0.4 V or more
+XTYN OUTP PD OUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTYP OUTP PDB OUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

@@ -73,8 +73,8 @@ array set vias {
 }
 # column k: name of the p side's device, its n twin, model, w, l, gate track, nfet (n) or pfet (p)
 set devices [list \
-    0 XTYN {} sky130_fd_pr__nfet_01v8 1 0.15 $l_pd n \
-    0 XTYP {} sky130_fd_pr__pfet_01v8 2 0.35 $u_pdb p \
+    0 XTYN {} sky130_fd_pr__nfet_01v8_lvt 1 0.15 $l_pd n \
+    0 XTYP {} sky130_fd_pr__pfet_01v8_lvt 2 0.35 $u_pdb p \
     1 XDPN XDNN sky130_fd_pr__nfet_01v8_lvt [dict get $dn_strong w] [dict get $dn_strong l] $l_strongb n \
     1 XDPP XDNP sky130_fd_pr__pfet_01v8_lvt [dict get $dp_strong w] [dict get $dp_strong l] $u_strong p \
     2 XOPN XONN sky130_fd_pr__nfet_01v8_lvt 1 0.15 $l_strong n \

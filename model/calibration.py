@@ -34,10 +34,14 @@ def transfer(params, radix):
     return dac.held(params, bits), bits, q, m, top
 
 
-def step_error(volts, code_b):
-    """|V(B) - V(A) - 1 LSB| in LSB of the line through codes 0 and 1023."""
+def step_error_signed(volts, code_b):
+    """V(B) - V(A) - 1 LSB in LSB of the line through codes 0 and 1023."""
     lsb = (volts[-1] - volts[0]) / (CODES - 1)
-    return abs((volts[code_b] - volts[code_b - 1]) / lsb - 1)
+    return (volts[code_b] - volts[code_b - 1]) / lsb - 1
+
+
+def step_error(volts, code_b):
+    return abs(step_error_signed(volts, code_b))
 
 
 def figures(params, radix):
@@ -47,7 +51,8 @@ def figures(params, radix):
     code_b = logic.pair_code(top, q, m)
     return {"radix": radix, "m": m, "volts": volts, "inl": inl, "dnl": dnl, "pair_code_b": code_b,
             "inl_lsb": float(np.max(np.abs(inl))), "dnl_lsb": float(np.max(np.abs(dnl))),
-            "step_error_lsb": step_error(volts, code_b)}
+            "step_error_lsb": step_error(volts, code_b),
+            "step_error_signed_lsb": step_error_signed(volts, code_b)}
 
 
 def calibrated(params, rng=None):

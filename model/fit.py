@@ -165,12 +165,13 @@ def command_fit(args):
     print(f"radix_code = {result['radix']}")
     print(f"m_bits = {result['m']}")
     print(f"pair_code_b = {result['pair_code_b']}")
-    show("inl_lsb", result["inl_lsb"])
+    show("inl_noiseless_lsb", result["inl_lsb"])
     print(f"inl_worst_code = {int(np.argmax(np.abs(result['inl'])))}")
     show("dnl_lsb", result["dnl_lsb"])
     show("sndr_db", sndr_db(result["volts"], SINE_SAMPLES, SINE_CYCLES), 2)
     show("gain_error_pct", ((result["volts"][-1] - result["volts"][0]) / (1023 * LSB_V) - 1) * 100, 3)
     show("step_error_lsb", result["step_error_lsb"])
+    show("step_error_signed_lsb", result["step_error_signed_lsb"])
 
     # NOISE
     # an estimate: each half's kT/C from its fitted C, the summing nodes' reset sample and the
@@ -181,6 +182,7 @@ def command_fit(args):
     show("decision_noise_lsb", params.decision_noise_uv() * 1e-6 / LSB_V)
 
     # NOISY CALIBRATIONS
+    # a calibration on silicon decides with noise, so INL is judged at the worst of them
     steps, inls, radices = calibration.noisy(params, NOISY_RUNS)
     print(f"# {NOISY_RUNS} calibrations with noise drawn into every decision, seeds 1..{NOISY_RUNS}")
     show("step_error_noisy_max_lsb", steps.max())
@@ -188,6 +190,10 @@ def command_fit(args):
     show("inl_noisy_max_lsb", inls.max())
     show("inl_noisy_mean_lsb", inls.mean())
     print(f"radix_noisy_spread_codes = {int(radices.max() - radices.min())}")
+    print(f"radix_noisy_min_code = {int(radices.min())}")
+    print(f"radix_noisy_max_code = {int(radices.max())}")
+    inl_lsb = max(inls.max(), result["inl_lsb"])
+    show("inl_lsb", inl_lsb)
 
     # BOW
     # INL after calibration with each fitted term set to its ideal value in turn
@@ -198,13 +204,16 @@ def command_fit(args):
     best = calibration.best_radix(params, result["radix"])
     show("inl_best_radix_lsb", best["inl_lsb"])
     print(f"best_radix_code = {best['radix']}")
+    print(f"radix_over_best_codes = {result['radix'] - best['radix']}")
     dominant = min(without, key=without.get)
     print(f"# bow: INL {result['inl_lsb']:.3f} LSB, worst at code {int(np.argmax(np.abs(result['inl'])))}; "
           f"the term whose removal lowers it most is {dominant} ({without[dominant]:.3f} LSB without it)")
 
     with open(os.path.join(args.run, "model_result.json"), "w") as handle:
         json.dump({"radix_code": result["radix"], "m": result["m"], "pair_code_b": result["pair_code_b"],
-                   "step_error_lsb": result["step_error_lsb"], "inl_lsb": result["inl_lsb"],
+                   "step_error_lsb": result["step_error_lsb"],
+                   "step_error_signed_lsb": result["step_error_signed_lsb"], "inl_lsb": inl_lsb,
+                   "inl_noiseless_lsb": result["inl_lsb"],
                    "dnl_lsb": result["dnl_lsb"], "inl": result["inl"].tolist(), "dnl": result["dnl"].tolist(),
                    "without": without}, handle)
         handle.write("\n")
@@ -227,8 +236,15 @@ def command_agree(args):
     code_b = echoed(text, "pair_code_b", pair_log)
     if int(code_b) != model["pair_code_b"]:
         raise RunError(f"the transistor pair's B is {int(code_b)}, the model's {model['pair_code_b']}")
+    # signed on both sides: errors of opposite sign must not cancel
+    v0000, v1023, v_pair_a, v_pair_b = (echoed(text, name, pair_log)
+                                        for name in ("v0000", "v1023", "v_pair_a", "v_pair_b"))
+    signed = (v_pair_b - v_pair_a) / ((v1023 - v0000) / 1023) - 1
+    if abs(abs(signed) - transistor) > 1e-3:
+        raise RunError(f"the pair's levels give a step error of {abs(signed):.4f} LSB, its log {transistor:.4f}")
     show("step_error_tr_lsb", transistor)
-    show("agree_lsb", abs(model["step_error_lsb"] - transistor))
+    show("step_error_tr_signed_lsb", signed)
+    show("agree_lsb", abs(model["step_error_signed_lsb"] - signed))
 
 
 def main(argv=None):

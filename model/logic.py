@@ -16,6 +16,7 @@ HALF = Q_BITS // 2
 RADIX_ONE = 4096
 RADIX_TWO = 8192
 Q_HALF = 1 << (Q_BITS - 1)
+RADIX_START = 6144  # the search's first trial, r = 1.5
 TOP_TWO = 0x800200
 M_TWO = 14
 
@@ -79,13 +80,15 @@ def translate_codes(codes, top, q, count):
 
 
 def residue_of_b(q):
-    """B = ceil(2^12 q) as a Q12.12 residue: the least 12-bit code whose translation sets the top bit."""
-    ceiling = (q + 255) >> 8
-    return (ceiling << 12) & WEIGHT_MASK
+    """B = ceil(2^14 q) in 14-bit codes, as a Q12.12 residue: the pair is taken a quarter of a
+    12-bit LSB apart, because the search decides at V_B = V_A where the right radix gives one
+    step of the pair."""
+    ceiling = (q + 63) >> 6
+    return (ceiling << 10) & WEIGHT_MASK
 
 
 def residue_of_a(q):
-    return (residue_of_b(q) - 4096) & WEIGHT_MASK
+    return (residue_of_b(q) - 1024) & WEIGHT_MASK
 
 
 def gain_correction(q):
@@ -129,17 +132,22 @@ def search_pair(q):
 
 
 def search(decide):
-    """The twelve-step dichotomous search from r = 2.
+    """The twelve-step successive approximation of r over [1, 2), from r = 1.5.
 
-    decide(step, bits_a, bits_b) returns the comparator's output (1 raises r). Returns the radix
+    decide(step, bits_a, bits_b) returns the comparator's output (1 raises r). Each trial moves by
+    half its interval; the last decision keeps the trial or the code below it. Returns the radix
     found (Q2.12), its M and top weight.
     """
-    radix = RADIX_TWO
-    q = Q_HALF
+    radix = RADIX_START
+    q = reciprocal(radix)
     for step in range(1, SEARCH_STEPS + 1):
-        step_size = 1 << (SEARCH_STEPS - step)
+        last = step == SEARCH_STEPS
+        step_size = 1 if last else 1 << (SEARCH_STEPS - 1 - step)
         bits_a, bits_b = search_pair(q)
-        radix = radix + step_size if decide(step, bits_a, bits_b) else radix - step_size
+        if decide(step, bits_a, bits_b):
+            radix = radix if last else radix + step_size
+        else:
+            radix = radix - step_size
         q = reciprocal(radix)
     m, top = gain_correction(q)
     return radix, m, top

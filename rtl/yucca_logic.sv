@@ -41,6 +41,10 @@ module yucca_logic #(
   localparam logic [RADIX_BITS-1:0]  RADIX_TWO = 14'd8192;
   localparam logic [Q_BITS-1:0]      Q_HALF    = 20'h80000;
 
+  // the search's first trial, r = 1.5, and its reciprocal
+  localparam logic [RADIX_BITS-1:0]  RADIX_START = 14'd6144;
+  localparam logic [Q_BITS-1:0]      Q_START     = 20'hAAAAA;
+
   // radix 2.0 after gain correction: M = 14, top weight 2^12 (1/2) / (1 - 2^-14)
   localparam logic [WEIGHT_BITS-1:0] TOP_TWO = 24'h800200;
   localparam logic [4:0]             M_TWO   = 5'd14;
@@ -112,7 +116,10 @@ module yucca_logic #(
   logic [STEPS-1:0]       bits_b;
 
   // SEARCH CANDIDATES
-  // both successors of r are inverted while a step runs, so the next step needs no division
+  // Successive approximation over [1, 2) in steps of 2^-12: the trial moves by half its interval,
+  // and the last decision keeps the trial or the code below it. Both successors of r are inverted
+  // while a step runs, so the next step needs no division.
+  logic                  last_step;
   logic [RADIX_BITS-1:0] step_size;
   logic [RADIX_BITS-1:0] radix_up;
   logic [RADIX_BITS-1:0] radix_down;
@@ -124,8 +131,9 @@ module yucca_logic #(
   logic                  down_busy;
   logic                  dividing;
 
-  assign step_size  = RADIX_BITS'(1) << (4'(SEARCH_STEPS) - step);
-  assign radix_up   = radix_work + step_size;
+  assign last_step  = step == 4'(SEARCH_STEPS);
+  assign step_size  = last_step ? RADIX_BITS'(1) : RADIX_BITS'(1) << (4'(SEARCH_STEPS - 1) - step);
+  assign radix_up   = last_step ? radix_work : radix_work + step_size;
   assign radix_down = radix_work - step_size;
   assign radix_next = cmp ? radix_up : radix_down;
   assign q_next     = cmp ? q_up : q_down;
@@ -174,15 +182,17 @@ module yucca_logic #(
   assign take_a       = residue_a >= weight;
   assign take_b       = residue_b >= weight;
 
-  // B is the ceiling of the top search weight 2^12 q and A = B - 1, so the pair straddles it
+  // The pair is taken in 14-bit codes: B is the ceiling of the top search weight 2^14 q and A = B - 1,
+  // so the pair straddles it. At the right radix V_B - V_A is one 14-bit LSB, where the search takes
+  // its decision at zero: in 12-bit codes that step biased r by about two codes of 2^-12.
   function automatic logic [WEIGHT_BITS-1:0] residue_of_b(input logic [Q_BITS-1:0] q);
     logic [WEIGHT_BITS-1:0] ceiling;
-    ceiling      = ({4'd0, q} + WEIGHT_BITS'(255)) >> 8;
-    residue_of_b = ceiling << 12;
+    ceiling      = ({4'd0, q} + WEIGHT_BITS'(63)) >> 6;
+    residue_of_b = ceiling << 10;
   endfunction
 
   function automatic logic [WEIGHT_BITS-1:0] residue_of_a(input logic [Q_BITS-1:0] q);
-    residue_of_a = residue_of_b(q) - WEIGHT_BITS'(4096);
+    residue_of_a = residue_of_b(q) - WEIGHT_BITS'(1024);
   endfunction
 
   // GAIN CORRECTION
@@ -320,13 +330,13 @@ module yucca_logic #(
               searching     <= 1'b1;
               calibrating   <= 1'b1;
               radix_pending <= 1'b0;
-              radix_work    <= RADIX_TWO;
-              q_work        <= Q_HALF;
+              radix_work    <= RADIX_START;
+              q_work        <= Q_START;
               step          <= 4'd1;
               divide_start  <= 1'b1;
-              weight        <= {Q_HALF, 4'd0};
-              residue_a     <= residue_of_a(Q_HALF);
-              residue_b     <= residue_of_b(Q_HALF);
+              weight        <= {Q_START, 4'd0};
+              residue_a     <= residue_of_a(Q_START);
+              residue_b     <= residue_of_b(Q_START);
               count         <= 5'(STEPS);
             end else if (radix_pending) begin
               state         <= RECIPROCAL;
@@ -464,7 +474,7 @@ module yucca_logic #(
               radix_work <= radix_next;
               q_work     <= q_next;
               weight     <= {q_next, 4'd0};
-              if (step == 4'(SEARCH_STEPS)) begin
+              if (last_step) begin
                 state       <= CHAIN;
                 searching   <= 1'b0;
                 cal_pending <= 1'b0;

@@ -53,6 +53,17 @@ class BowedTransfer(unittest.TestCase):
     def test_ascending(self):
         self.check("bowed_ascending.csv")
 
+    def test_dnl_with_its_sign(self):
+        # DNL(k) = e(k) - e(k - 1): +1.650e-3 LSB at code 341, -4.939e-3 at code 1023; the cases'
+        # volts are written to about 1e-6 LSB
+        _, dnl, _ = self.check("bowed_ascending.csv")
+        x = np.arange(1024) / 1023
+        expected = np.diff(0.75 * 27 / 4 * x**2 * (1 - x))
+        np.testing.assert_allclose(dnl, expected, rtol=0, atol=2e-6)
+        self.assertEqual(int(np.argmax(np.abs(dnl))), 1022)
+        self.assertAlmostEqual(dnl[1022], -4.939e-3, delta=2e-6)
+        self.assertAlmostEqual(float(np.max(dnl)), 1.650e-3, delta=2e-6)
+
     def test_descending_gives_the_same(self):
         up = self.check("bowed_ascending.csv")
         down = self.check("bowed_descending.csv")
