@@ -50,12 +50,16 @@ build/layout/%.gds: layout/%.tcl
 # Magic writes the parasitic caps in a different order on each extraction, which moved figures of the
 # bypass benches between clean clones (doc/failures.md): they are sorted and renumbered here, so every
 # clone simulates the same netlist
-build/extracted/%.spice: build/layout/%.gds layout/extract.tcl
+# Junction areas come from the unmerged extraction, summed over each device's fingers
+# (layout/junctions.py), because the merged one repeats one finger's M times.
+build/extracted/%.spice: build/layout/%.gds layout/extract.tcl layout/junctions.py
 	mkdir -p build/extracted
 	CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
 	  > build/extracted/$*.log 2>&1 < /dev/null || (tail -20 build/extracted/$*.log; false)
-	{ grep -v '^C[0-9]* \|^\.ends' build/extracted/$*.merged.spice; \
-	  grep '^C[0-9]* ' build/extracted/$*.merged.spice \
+	$(PYTHON) layout/junctions.py build/extracted/$*.merged.spice build/extracted/$*.fingers.spice \
+	  > build/extracted/$*.junctions.spice
+	{ grep -v '^C[0-9]* \|^\.ends' build/extracted/$*.junctions.spice; \
+	  grep '^C[0-9]* ' build/extracted/$*.junctions.spice \
 	  | awk '{if ($$2 > $$3) {t = $$2; $$2 = $$3; $$3 = t}; $$1 = ""; print}' \
 	  | LC_ALL=C sort | awk '{print "C" NR-1 $$0}'; echo .ends; } \
 	  | sed 's/ M=\([0-9]*\)$$/ M=\1 mult=\1/' > $@
