@@ -107,7 +107,8 @@ module logic_tb;
       bad_power_down = 1'b1;
 
     // CALIBRATION STEP SCHEDULE
-    // az 3 cycles after frame A for 3 cycles, frame B one cycle later, latch 4 after frame B
+    // az 3 cycles after frame A for 3 cycles, frame B four cycles later (the comparator's late
+    // release), latch 4 after frame B
     if (az && !az_before) begin
       az_rise = cycle;
       if (az_rise - last_fall != 3) bad_schedule = 1'b1;
@@ -122,7 +123,7 @@ module logic_tb;
       latch_rise = cycle;
     end
     if (!latch && latch_before && cycle - latch_rise != 1 && !pd) bad_schedule = 1'b1;
-    if (conv && !conv_seen && busy && az_fall > last_fall && cycle - az_fall != 1)
+    if (conv && !conv_seen && busy && az_fall > last_fall && cycle - az_fall != 4)
       bad_schedule = 1'b1;
     az_before    = az;
     latch_before = latch;

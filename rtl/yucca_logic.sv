@@ -33,6 +33,7 @@ module yucca_logic #(
   localparam int SEARCH_STEPS = 12;
   localparam int AZ_DELAY     = 3;   // cycles from conv falling
   localparam int AZ_CYCLES    = 3;
+  localparam int RELEASE      = 3;   // cycles from az falling to frame B, see HOLD_A
   localparam int LATCH_DELAY  = 4;   // cycles from conv falling
   localparam int WAKE_DELAY   = 3;   // cycles from pd seen low to the wake frame
   localparam int REFRESH_BITS = $clog2(REFRESH_PERIOD);
@@ -54,6 +55,8 @@ module yucca_logic #(
   } state_t;
 
   typedef enum logic [1:0] {SOURCE_HELD, SOURCE_A, SOURCE_B} source_t;
+
+  typedef enum logic [2:0] {AHEAD_IDLE, AHEAD_DIVIDE, AHEAD_UP, AHEAD_DOWN, AHEAD_DONE} ahead_t;
 
   // RESET AND POWER-DOWN SYNCHRONISERS
   logic [1:0] reset_sync;
@@ -115,6 +118,17 @@ module yucca_logic #(
   logic [STEPS-1:0]       bits_a;
   logic [STEPS-1:0]       bits_b;
 
+  // LOOKAHEAD
+  // While a search step's frames run, the pairs of both possible next radices are translated, so the
+  // next step's frames follow its decision with no translation between them.
+  ahead_t                 ahead;
+  logic [4:0]             ahead_count;
+  logic [STEPS-1:0]       ahead_up_a;
+  logic [STEPS-1:0]       ahead_up_b;
+  logic [STEPS-1:0]       ahead_down_a;
+  logic [STEPS-1:0]       ahead_down_b;
+  logic                   decision;
+
   // SEARCH CANDIDATES
   // Successive approximation over [1, 2) in steps of 2^-12: the trial moves by half its interval,
   // and the last decision keeps the trial or the code below it. Both successors of r are inverted
@@ -135,8 +149,8 @@ module yucca_logic #(
   assign step_size  = last_step ? RADIX_BITS'(1) : RADIX_BITS'(1) << (4'(SEARCH_STEPS - 1) - step);
   assign radix_up   = last_step ? radix_work : radix_work + step_size;
   assign radix_down = radix_work - step_size;
-  assign radix_next = cmp ? radix_up : radix_down;
-  assign q_next     = cmp ? q_up : q_down;
+  assign radix_next = decision ? radix_up : radix_down;
+  assign q_next     = decision ? q_up : q_down;
   assign dividing   = divide_start || up_busy || down_busy;
 
   yucca_divider #(.WIDTH(RADIX_BITS), .QUOTIENT_BITS(Q_BITS)) divide_up (
@@ -173,7 +187,14 @@ module yucca_logic #(
   logic                        take_a;
   logic                        take_b;
 
-  assign q_engine     = (searching || state == CHAIN) ? q_work : q_use;
+  always_comb begin
+    case (ahead)
+      AHEAD_UP:   q_engine = q_up;
+      AHEAD_DOWN: q_engine = q_down;
+      default:    q_engine = (searching || state == CHAIN) ? q_work : q_use;
+    endcase
+  end
+
   assign product_high = weight * q_engine[Q_BITS-1:HALF];
   assign product_low  = weight * q_engine[HALF-1:0];
   assign product_sum  = {1'b0, product_high}
@@ -293,6 +314,13 @@ module yucca_logic #(
       bits_held       <= '0;
       bits_a          <= '0;
       bits_b          <= '0;
+      ahead           <= AHEAD_IDLE;
+      ahead_count     <= '0;
+      ahead_up_a      <= '0;
+      ahead_up_b      <= '0;
+      ahead_down_a    <= '0;
+      ahead_down_b    <= '0;
+      decision        <= 1'b0;
       conv            <= 1'b0;
       drv_en          <= 1'b0;
       bit_p           <= 1'b0;
@@ -310,9 +338,53 @@ module yucca_logic #(
       else if (!bias_ready)  bias_count <= bias_count + 1'b1;
       if (!refresh_due)      refresh_count <= refresh_count + 1'b1;
 
+      // LOOKAHEAD TRANSLATION
+      // the up candidate's pair, then the down candidate's, on the weight chain that TRANSLATE leaves
+      // free during the frames
+      case (ahead)
+        AHEAD_DIVIDE: begin
+          if (!dividing) begin
+            ahead       <= AHEAD_UP;
+            ahead_count <= 5'(STEPS);
+            weight      <= {q_up, 4'd0};
+            residue_a   <= residue_of_a(q_up);
+            residue_b   <= residue_of_b(q_up);
+          end
+        end
+
+        AHEAD_UP, AHEAD_DOWN: begin
+          if (ahead == AHEAD_UP) begin
+            ahead_up_a <= {ahead_up_a[STEPS-2:0], take_a};
+            ahead_up_b <= {ahead_up_b[STEPS-2:0], take_b};
+          end else begin
+            ahead_down_a <= {ahead_down_a[STEPS-2:0], take_a};
+            ahead_down_b <= {ahead_down_b[STEPS-2:0], take_b};
+          end
+          if (take_a) residue_a <= residue_a - weight;
+          if (take_b) residue_b <= residue_b - weight;
+          weight      <= weight_next;
+          ahead_count <= ahead_count - 1'b1;
+
+          if (ahead_count == 5'd1) begin
+            if (ahead == AHEAD_UP) begin
+              ahead       <= AHEAD_DOWN;
+              ahead_count <= 5'(STEPS);
+              weight      <= {q_down, 4'd0};
+              residue_a   <= residue_of_a(q_down);
+              residue_b   <= residue_of_b(q_down);
+            end else begin
+              ahead <= AHEAD_DONE;
+            end
+          end
+        end
+
+        default: ;
+      endcase
+
       if (searching && pd_s) begin
         // ABORT SEARCH
         // radix_use was never touched, and cal_pending stays set for a rerun after wake
+        ahead       <= AHEAD_IDLE;
         state       <= IDLE;
         searching   <= 1'b0;
         calibrating <= 1'b0;
@@ -413,6 +485,7 @@ module yucca_logic #(
                 count         <= '0;
                 conv          <= 1'b1;
                 refresh_count <= '0;
+                ahead         <= AHEAD_DIVIDE;
               end else begin
                 state      <= IDLE;
                 held_valid <= fresh;
@@ -455,8 +528,9 @@ module yucca_logic #(
             if (count == 5'(AZ_DELAY - 1))             az <= 1'b1;
             if (count == 5'(AZ_DELAY + AZ_CYCLES - 1)) az <= 1'b0;
 
-            // one idle cycle keeps az falling clear of the output switches opening
-            if (count == 5'(AZ_DELAY + AZ_CYCLES)) begin
+            // The comparator's second stage keeps auto-zeroing for 1.4 to 2.9 us after az falls:
+            // frame B, whose start opens the output switches and kicks the loads, waits for it.
+            if (count == 5'(AZ_DELAY + AZ_CYCLES + RELEASE)) begin
               state         <= FRAME;
               source        <= SOURCE_B;
               count         <= '0;
@@ -466,26 +540,35 @@ module yucca_logic #(
           end
 
           HOLD_B: begin
-            count <= count + 1'b1;
+            if (count <= 5'(LATCH_DELAY)) count <= count + 1'b1;
             if (count == 5'(LATCH_DELAY - 1)) latch <= 1'b1;
-
             if (count == 5'(LATCH_DELAY)) begin
-              latch      <= 1'b0;
+              latch    <= 1'b0;
+              decision <= cmp;
+            end
+
+            // the decision is taken once both candidates' pairs are translated
+            if (count > 5'(LATCH_DELAY) && (last_step || ahead == AHEAD_DONE)) begin
               radix_work <= radix_next;
               q_work     <= q_next;
-              weight     <= {q_next, 4'd0};
               if (last_step) begin
                 state       <= CHAIN;
                 searching   <= 1'b0;
                 cal_pending <= 1'b0;
+                ahead       <= AHEAD_IDLE;
+                weight      <= {q_next, 4'd0};
                 count       <= 5'd1;
               end else begin
-                state        <= TRANSLATE;
-                step         <= step + 1'b1;
-                divide_start <= 1'b1;
-                residue_a    <= residue_of_a(q_next);
-                residue_b    <= residue_of_b(q_next);
-                count        <= 5'(STEPS);
+                state         <= FRAME;
+                source        <= SOURCE_A;
+                step          <= step + 1'b1;
+                divide_start  <= 1'b1;
+                ahead         <= AHEAD_DIVIDE;
+                bits_a        <= decision ? ahead_up_a : ahead_down_a;
+                bits_b        <= decision ? ahead_up_b : ahead_down_b;
+                count         <= '0;
+                conv          <= 1'b1;
+                refresh_count <= '0;
               end
             end
           end
