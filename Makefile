@@ -9,7 +9,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_CELLS := ota cmfb holdsw rc_pair
 CORE_GDS   := $(CORE_CELLS:%=build/layout/%.gds)
 
-.PHONY: all typ hold-noise wake layouts core crossings plots test model-test model sweep-inl clean
+.PHONY: all typ hold-noise wake layouts core crossings plots test model-test model sweep-inl mim-unit clean
 
 all: typ
 
@@ -69,6 +69,17 @@ core: layouts
 	signoff sim $(CONFIG) hold_noise --corner $(CORNER)
 	signoff sim $(CONFIG) settle --corner $(CORNER)
 
+# MIM UNIT
+# Magic's extraction of a bare unit: the kit's model gives 2 fF/um2 over (w + 0.15 um) (l + 0.15 um);
+# a cap between the plates beside the device is counted twice (signoff/pending, mim_plate_cap)
+mim-unit:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mim_unit.tcl > build/mim_unit.log 2>&1 < /dev/null \
+	  || (tail -20 build/mim_unit.log; false)
+	@awk '/^X0 / { device = 1 } /^C[0-9]+ c1_/ && $$3 ~ /^m3_/ { plate = $$4 + 0 } \
+	  END { model = 2 * 15.95 * 15.95; if (!device || plate == 0) { print "mim-unit: no unit or no plate cap read"; exit 1 } \
+	  printf "mim_unit_model_ff = %.1f\nmim_unit_plate_ff = %.2f\nmim_unit_plate_pct = %.2f\n", model, plate, 100 * plate / model }' \
+	  build/mim_unit/mim_unit.spice
+
 # CROSSINGS
 # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md)
 CROSSINGS := ss_1v62_0_rclow ff_1v62_85_rchigh tt_1v80_27_rchigh tt_1v80_27_rclow
@@ -98,7 +109,7 @@ model-test: bits-dump
 
 # the logic's flow (two threads, about 6 minutes) runs beside the drawn blocks' configurations, which
 # do not read it; the macro's configuration, whose benches flow and active read it, waits for it
-test: model-test cosim layouts
+test: model-test mim-unit cosim layouts
 	cat signoff/pending
 	mkdir -p build
 	$(MAKE) flow > build/flow.log 2>&1 & flow=$$!; \

@@ -19,7 +19,7 @@ XHSW VDDA VSSA topp topn sump sumn oap oan OUTP OUTN rst rstb flip flipb outsw o
 XCMP VDDA VSSA OUTP OUTN AZ LATCH BUSY PD ibcmp CMP comparator
 
 * WIRE LOADS
-* routing estimates until the core is drawn
+* estimates of the wiring between the cells; each drawn cell's own wiring is in its extraction
 CWSP sump VSSA 20f
 CWSN sumn VSSA 20f
 CWTP topp VSSA 30f
