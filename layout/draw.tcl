@@ -36,3 +36,101 @@ proc place {cell name x y {orient 0}} {
     getcell $cell $orient child 0 0 parent ${x}um ${y}um
     identify $name
 }
+
+# LOGIC COLUMNS (the sequencers)
+# a column is one nfet (gate down) under one pfet (gate up), each in its own tap ring, on one gate net:
+# S/D on m1 strips to their nets' m2 tracks between the rows (y in ::track), a source on the rail
+# bridged to its ring, the ring's m1 sides run to the rail; the gate on one m3 line from under the
+# nfet to over the pfet, with a via2 to its net's track. ::yn ::yp ::vss_y ::vdd_y set the rows
+proc logic_device {type name model w l x left right} {
+    if {$type eq "n"} {
+        set cell [magic::gencell_makecell sky130::$model w $w l $l topc 0 botc 1 viagl 100 viagr 100]
+        set y $::yn
+        set yc [expr {$y + 0.155}]
+        set yg [expr {$y - $w / 2.0 - 0.15}]
+        set yv [expr {$y - $w / 2.0 - 0.65}]
+        set yr [expr {$y - $w / 2.0 - 0.605}]
+        set rail VSSA
+        set yrail $::vss_y
+    } else {
+        set cell [magic::gencell_makecell sky130::$model w $w l $l topc 1 botc 0 viagl 100 viagr 100]
+        set y $::yp
+        set yc [expr {$y - 0.18}]
+        set yg [expr {$y + $w / 2.0 + 0.17}]
+        set yv [expr {$y + $w / 2.0 + 0.7}]
+        set yr [expr {$y + $w / 2.0 + 0.63}]
+        set rail VDDA
+        set yrail $::vdd_y
+    }
+    place $cell $name $x $y
+    foreach s {-1 1} net [list $left $right] {
+        set xs [expr {$x + $s * ($l / 2.0 + 0.145)}]
+        if {$net eq $rail} {
+            set xa [expr {$x + $s * ($l / 2.0 + 0.03)}]
+            set xb [expr {$x + $s * ($l / 2.0 + 0.83)}]
+            rect metal1 [expr {min($xa, $xb)}] [expr {$yc - $w / 2.0}] [expr {max($xa, $xb)}] [expr {$yc + $w / 2.0}]
+        } else {
+            set yt [dict get $::track $net]
+            rect metal1 [expr {$xs - 0.115}] [expr {min($yc, $yt)}] [expr {$xs + 0.115}] [expr {max($yc, $yt)}]
+            via1 $xs $yt
+            lappend ::pins($net) $xs
+        }
+        set xr [expr {$x + $s * ($l / 2.0 + 0.715)}]
+        rect metal1 [expr {$xr - 0.115}] [expr {min($yr, $yrail)}] [expr {$xr + 0.115}] [expr {max($yr, $yrail)}]
+    }
+    via1 $x $yg
+    rect metal2 [expr {$x - 0.16}] [expr {min($yg, $yv) - 0.15}] [expr {$x + 0.16}] [expr {max($yg, $yv) + 0.15}]
+    via2 $x $yv
+    return $yv
+}
+
+# columns from x0 rightwards, each {gate {pname model w l left right} {nname model w l left right}};
+# ::colx keeps each column's centre and ::gapx the middle of the gap to its right
+proc logic_columns {x0 columns} {
+    set ::colx {}
+    set ::gapx {}
+    set x $x0
+    set hprev ""
+    foreach col $columns {
+        lassign $col gate p n
+        set h [expr {max([lindex $p 3], [lindex $n 3]) / 2.0 + 0.83}]
+        if {$hprev ne ""} {
+            lappend ::gapx [expr {$x + $hprev + 0.2}]
+            set x [expr {$x + $hprev + 0.4 + $h}]
+        }
+        # a strip of the nfet ends below the pfet's strip on the same side, unless both are one net
+        foreach k {4 5} {
+            set a [lindex $n $k]
+            set b [lindex $p $k]
+            if {$a ne $b && $a ne "VSSA" && $b ne "VDDA" && [dict get $::track $a] >= [dict get $::track $b]} {
+                error "column of [lindex $n 0]: track of $a not under track of $b"
+            }
+        }
+        lassign $p name model w l left right
+        set ytop [logic_device p $name $model $w $l $x $left $right]
+        lassign $n name model w l left right
+        set ybot [logic_device n $name $model $w $l $x $left $right]
+        rect metal3 [expr {$x - 0.15}] $ybot [expr {$x + 0.15}] $ytop
+        via2 $x [dict get $::track $gate]
+        lappend ::pins($gate) $x
+        lappend ::colx $x
+        set hprev $h
+    }
+    return [expr {$x + $hprev}]
+}
+
+# each net's track from its first pin to its last; nets that share a track stay 0.5 um apart
+proc logic_tracks {} {
+    set spans {}
+    foreach net [array names ::pins] {
+        set xs [lsort -real $::pins($net)]
+        set y [dict get $::track $net]
+        set x0 [expr {[lindex $xs 0] - 0.2}]
+        set x1 [expr {[lindex $xs end] + 0.2}]
+        foreach {other y2 a b} $spans {
+            if {$y2 == $y && $x0 < $b + 0.5 && $a < $x1 + 0.5} { error "tracks of $net and $other overlap" }
+        }
+        lappend spans $net $y $x0 $x1
+        rect metal2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    }
+}

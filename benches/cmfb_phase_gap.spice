@@ -1,0 +1,55 @@
+CMFB phase generator: non-overlap of the refresh and share phases through a frame, switches as load
+.include $ROOT/analog/cmfb.spice
+
+* SUPPLIES, REFERENCES AND THE SWITCHES' NODES
+vdda vdda 0 {vdd}
+vrefh refh 0 1.24
+vrefl refl 0 0.36
+voutp outp 0 0.8
+voutn outn 0 0.8
+vbcm vbcm 0 0.8
+
+* LOGIC
+* PD until 2 us (wake preset), then a frame of five cycles: CONV for five, DRVEN for the last four
+vclk clk 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
+vpd pd 0 pwl(0 {vdd} 2.05u {vdd} 2.052u 0)
+vconv conv 0 pwl(0 0 3.05u 0 3.052u {vdd} 8.05u {vdd} 8.052u 0)
+vdrven drven 0 pwl(0 0 4.05u 0 4.052u {vdd} 8.05u {vdd} 8.052u 0)
+
+xphase vdda 0 clk conv drven pd refresh_b refresh_late share_b share_late preset cmfb_phase
+xcmfb vdda 0 outp outn cmfb vbcm refh refl refresh_b refresh_late share_b share_late preset cmfb
+* the sense node on its replica level through the preset switch, and held there by a large resistor
+rcmfb cmfb vbcm 10Meg
+
+.csparam vh = {vdd/2}
+.control
+tran 0.1n 10u
+* share closes five times; an edge that never comes leaves its measure undefined and fails the run; each gap runs from the later of the opening phase's two gates to the
+* earlier of the closing phase's: refresh to share, then share back to refresh
+let gap_min_ns = 1e3
+let k = 1
+while k <= 5
+  meas tran t_rb_open when v(refresh_b)=$&vh rise=$&k
+  meas tran t_rl_open when v(refresh_late)=$&vh fall=$&k
+  meas tran t_sb_close when v(share_b)=$&vh fall=$&k
+  meas tran t_sl_close when v(share_late)=$&vh rise=$&k
+  meas tran t_sb_open when v(share_b)=$&vh rise=$&k
+  meas tran t_sl_open when v(share_late)=$&vh fall=$&k
+  meas tran t_rb_close when v(refresh_b)=$&vh fall=$&k
+  meas tran t_rl_close when v(refresh_late)=$&vh rise=$&k
+  let gap_rs_ns = (min(t_sb_close, t_sl_close) - max(t_rb_open, t_rl_open)) * 1e9
+  let gap_sr_ns = (min(t_rb_close, t_rl_close) - max(t_sb_open, t_sl_open)) * 1e9
+  echo "cycle $&k: refresh to share $&gap_rs_ns ns, share to refresh $&gap_sr_ns ns"
+  if gap_rs_ns < gap_min_ns
+    let gap_min_ns = gap_rs_ns
+  end
+  if gap_sr_ns < gap_min_ns
+    let gap_min_ns = gap_sr_ns
+  end
+  * a measure that finds no edge must not keep the last cycle's value
+  unlet t_rb_open t_rl_open t_sb_close t_sl_close t_sb_open t_sl_open t_rb_close t_rl_close
+  let k = k + 1
+end
+print gap_min_ns
+.endc
+.end
