@@ -5,7 +5,9 @@ VDRV drven 0 pulse(0 {vdd} 3u 2n 2n 4u 10u)
 VKEEP keep 0 0
 VPD pd 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 X1 vdda 0 conv drven keep pd tdel rst rstb flip flipb outsw outb strong strongb pdb holdseq
-* the switches as the sequencer's load, their nodes biased near VCM through large resistors
+* the switches as the sequencer's load, their nodes biased near VCM through large resistors; where
+* holdsw is a listed cell its drawn copy replaces this one
+.include $ROOT/analog/holdsw.spice
 X2 vdda 0 topp topn sump sumn oap oan outp outn rst rstb flip flipb outsw outb strong strongb pd pdb holdsw
 RB1 topp 0 1G
 RB2 topn 0 1G
@@ -33,6 +35,14 @@ let gap_out_ns = t_gout*1e9
 let gap_open_ns = t_gopen*1e9
 let tdel_drv_ns = t_tdrv*1e9
 let strong_delay_ns = t_strong*1e9
-print tdel_ns gap_flip_ns gap_out_ns gap_open_ns tdel_drv_ns strong_delay_ns
+* an edge that never comes leaves its measure undefined, and the lines above then fail the run
+let gap_min_ns = gap_flip_ns
+if gap_out_ns < gap_min_ns
+  let gap_min_ns = gap_out_ns
+end
+if gap_open_ns < gap_min_ns
+  let gap_min_ns = gap_open_ns
+end
+print tdel_ns gap_flip_ns gap_out_ns gap_open_ns gap_min_ns tdel_drv_ns strong_delay_ns
 .endc
 .end
