@@ -24,11 +24,20 @@ rcmfb cmfb vbcm 10Meg
 .csparam vh = {vdd/2}
 .control
 tran 0.1n 10u
-* share closes five times; an edge that never comes leaves its measure undefined and fails the run; each gap runs from the later of the opening phase's two gates to the
-* earlier of the closing phase's: refresh to share, then share back to refresh
+* share closes five times; each gap runs from the later of the opening phase's two gates to the
+* earlier of the closing phase's: refresh to share, then share back to refresh. A failed measure keeps
+* the zero set before it, so an edge that never comes makes the figure -1000
 let gap_min_ns = 1e3
 let k = 1
 while k <= 5
+  let t_rb_open = 0
+  let t_rl_open = 0
+  let t_sb_close = 0
+  let t_sl_close = 0
+  let t_sb_open = 0
+  let t_sl_open = 0
+  let t_rb_close = 0
+  let t_rl_close = 0
   meas tran t_rb_open when v(refresh_b)=$&vh rise=$&k
   meas tran t_rl_open when v(refresh_late)=$&vh fall=$&k
   meas tran t_sb_close when v(share_b)=$&vh fall=$&k
@@ -37,17 +46,21 @@ while k <= 5
   meas tran t_sl_open when v(share_late)=$&vh fall=$&k
   meas tran t_rb_close when v(refresh_b)=$&vh fall=$&k
   meas tran t_rl_close when v(refresh_late)=$&vh rise=$&k
-  let gap_rs_ns = (min(t_sb_close, t_sl_close) - max(t_rb_open, t_rl_open)) * 1e9
-  let gap_sr_ns = (min(t_rb_close, t_rl_close) - max(t_sb_open, t_sl_open)) * 1e9
-  echo "cycle $&k: refresh to share $&gap_rs_ns ns, share to refresh $&gap_sr_ns ns"
-  if gap_rs_ns < gap_min_ns
-    let gap_min_ns = gap_rs_ns
+  let found = t_rb_open * t_rl_open * t_sb_close * t_sl_close * t_sb_open * t_sl_open * t_rb_close * t_rl_close
+  if found = 0
+    echo "cycle $&k: an edge is missing"
+    let gap_min_ns = -1e3
+  else
+    let gap_rs_ns = (min(t_sb_close, t_sl_close) - max(t_rb_open, t_rl_open)) * 1e9
+    let gap_sr_ns = (min(t_rb_close, t_rl_close) - max(t_sb_open, t_sl_open)) * 1e9
+    echo "cycle $&k: refresh to share $&gap_rs_ns ns, share to refresh $&gap_sr_ns ns"
+    if gap_rs_ns < gap_min_ns
+      let gap_min_ns = gap_rs_ns
+    end
+    if gap_sr_ns < gap_min_ns
+      let gap_min_ns = gap_sr_ns
+    end
   end
-  if gap_sr_ns < gap_min_ns
-    let gap_min_ns = gap_sr_ns
-  end
-  * a measure that finds no edge must not keep the last cycle's value
-  unlet t_rb_open t_rl_open t_sb_close t_sl_close t_sb_open t_sl_open t_rb_close t_rl_close
   let k = k + 1
 end
 print gap_min_ns

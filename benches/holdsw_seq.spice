@@ -21,6 +21,11 @@ CL2 outn 0 5p
 .csparam vh = {vdd/2}
 .control
 run
+* a failed measure keeps the zero set here, so an edge that never comes makes gap_min_ns -1000
+let t_tdel = 0
+let t_gflip = 0
+let t_gout = 0
+let t_gopen = 0
 * reset and flip are closed in power-down, so each also falls once at its release (1 us)
 meas tran t_tdel trig v(conv) val=$&vh fall=1 targ v(rst) val=$&vh fall=2
 meas tran t_gflip trig v(rst) val=$&vh fall=2 targ v(flip) val=$&vh rise=2
@@ -35,7 +40,6 @@ let gap_out_ns = t_gout*1e9
 let gap_open_ns = t_gopen*1e9
 let tdel_drv_ns = t_tdrv*1e9
 let strong_delay_ns = t_strong*1e9
-* an edge that never comes leaves its measure undefined, and the lines above then fail the run
 let gap_min_ns = gap_flip_ns
 if gap_out_ns < gap_min_ns
   let gap_min_ns = gap_out_ns
@@ -43,6 +47,11 @@ end
 if gap_open_ns < gap_min_ns
   let gap_min_ns = gap_open_ns
 end
-print tdel_ns gap_flip_ns gap_out_ns gap_open_ns gap_min_ns tdel_drv_ns strong_delay_ns
+if t_tdel * t_gflip * t_gout * t_gopen = 0
+  echo "an edge of the hold phases is missing"
+  let gap_min_ns = -1e3
+end
+print gap_min_ns
+print tdel_ns gap_flip_ns gap_out_ns gap_open_ns tdel_drv_ns strong_delay_ns
 .endc
 .end
