@@ -165,6 +165,14 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   m4 strip across the route that the top plate took (LVS). Fix: the top plate leaves over the MIM's
   far edge. Magic also flagged via2 under the cap and m3 within 1.34 um of it; the plate vias now sit
   in the MIM's margin and the output lines 2 um from it.
+- **Open: the drawn hold sequencer's T_del runs 10 to 13 % longer than its schematic's:** 162.4 to
+  289.3 ns over the five corners against 147.0 to 256.2 (`holdsw_seq` in `signoff/holdseq.toml`,
+  commit 1c1f4b0, drawn and schematic with its junction areas), past the 250 ns of the architecture at
+  both slow corners. Causes: RD is drawn as six series bars of 35 um, whose five extra pairs of end
+  contacts add about 5.9 kOhm to its 196 kOhm (the kit's 590 Ohm an end), and Magic counts an
+  m4-over-m3 capacitance across each of the two MIM units beside the units' own, as on the RC pair
+  (node x carries 51.7 fF to VSSA extracted, on 1 pF). The macro's `settle` (tt_1v80_27) and `droop`
+  (ff_1v98_85) hold with it; listed as `tdel_window` in `signoff/pending`.
 
 ## Logic
 
@@ -208,6 +216,10 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
 
 ## Simulation
 
+- **The CMFB phase generator's gap bench would have passed a missing edge.** A failed measure keeps
+  its last value, so in the loop over the frame's cycles a cycle whose edge never came reused the one
+  before it (seen with the clock held low: five cycles printed, one real). Fix: each measure starts at
+  zero and a zero time sets the figure to -1000; the hold sequencer's bench does the same.
 - **Held codes moved by up to 3.8 LSB with the simulator's default accuracy.** reltol = 1e-3 lets each
   Newton step stop within about 1 mV, and 50 ns steps added truncation error. Fix: reltol = 1e-4 for
   every bench and 20 ns steps in the long ones; a ramp at a fixed radix then agrees with 5 ns steps
