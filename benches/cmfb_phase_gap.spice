@@ -22,8 +22,22 @@ xcmfb vdda 0 outp outn cmfb vbcm refh refl refresh_b refresh_late share_b share_
 rcmfb cmfb vbcm 10Meg
 
 .csparam vh = {vdd/2}
+.csparam vd = {vdd}
 .control
 tran 0.1n 10u
+
+* OPERATING POINT
+* idle after the wake release, before the frame: refresh closed, share open, preset closed; a level
+* more than a tenth of the supply off its rail fails the figure below
+meas tran op_refresh_b find v(refresh_b) at=2.8u
+meas tran op_refresh_late find v(refresh_late) at=2.8u
+meas tran op_share_b find v(share_b) at=2.8u
+meas tran op_share_late find v(share_late) at=2.8u
+meas tran op_preset find v(preset) at=2.8u
+let op_error_v = max(max(op_refresh_b, vd - op_refresh_late), max(max(vd - op_share_b, op_share_late), vd - op_preset))
+print op_error_v
+
+* GAPS
 * share closes five times; each gap runs from the later of the opening phase's two gates to the
 * earlier of the closing phase's: refresh to share, then share back to refresh. A failed measure keeps
 * the zero set before it, so an edge that never comes makes the figure -1000
@@ -62,6 +76,10 @@ while k <= 5
     end
   end
   let k = k + 1
+end
+if op_error_v > 0.1 * vd
+  echo "idle levels off their rails"
+  let gap_min_ns = -1e3
 end
 print gap_min_ns
 .endc

@@ -19,8 +19,21 @@ CL1 outp 0 5p
 CL2 outn 0 5p
 .tran 1n 20u
 .csparam vh = {vdd/2}
+.csparam vd = {vdd}
 .control
 run
+* operating point: after the power-down release and before the first frame every phase is open; a
+* level more than a tenth of the supply off its rail fails gap_min_ns
+let op_error_v = 0
+foreach node rst flip outsw strong tdel
+  meas tran op_level find v($node) at=1.5u
+  let op_error_v = max(op_error_v, op_level)
+end
+foreach node rstb flipb outb strongb pdb
+  meas tran op_level find v($node) at=1.5u
+  let op_error_v = max(op_error_v, vd - op_level)
+end
+print op_error_v
 * a failed measure keeps the zero set here, so an edge that never comes makes gap_min_ns -1000
 let t_tdel = 0
 let t_gflip = 0
@@ -49,6 +62,10 @@ if gap_open_ns < gap_min_ns
 end
 if t_tdel * t_gflip * t_gout * t_gopen = 0
   echo "an edge of the hold phases is missing"
+  let gap_min_ns = -1e3
+end
+if op_error_v > 0.1 * vd
+  echo "idle levels off their rails"
   let gap_min_ns = -1e3
 end
 print gap_min_ns
