@@ -47,8 +47,10 @@ CLN outn 0 5p
 
 .csparam vh = {vddd/2}
 .csparam vd = {vddd}
+* 20 ns step bound: against a 5 ns run of this deck at tt_1v80_27 every ramp code and the pair were
+* within 0.05 LSB, where 100 ns left up to 0.25 LSB, at the same CPU time (doc/failures.md)
 .options klu bypass=1 chgtol=1e-13
-.tran 100n 1900u
+.tran 20n 1900u
 .control
 set num_threads=1
 

@@ -76,9 +76,9 @@ CLN outn 0 5p
 * no bypass: a device left unevaluated between timepoints lets held charge random-walk
 * (doc/failures.md); reltol comes from the header, as in every bench of signoff/yucca.toml.
 * chgtol=1e-13, as in cal: 0.56 times the timepoints; at tt_1v80_27 the step error moved by
-* 0.0036 LSB against the default
+* 0.0036 LSB against the default. The 20 ns step bound is cal's (doc/failures.md)
 .options klu bypass=0 chgtol=1e-13
-.tran 100n 400u
+.tran 20n 400u
 .control
 set num_threads=1
 

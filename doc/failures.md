@@ -18,6 +18,17 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
 - **Frame-start glitch on the loads.** Output switches of 4/0.15 (n) and 8/0.35 (p) dumped about 0.9 mV of
   differential channel charge on the loads whenever a frame opened them (`droop` at ff_1v98_85). Fix:
   half the width; the glitch was then about 0.47 mV (see the lvt change below for today's sizes).
+- **Flip switches nearly open near 0.9 V at ss_1v62_0.** The regular-Vt pair (nfet 2/0.15, pfet
+  4/0.35) has 145 kOhm at 0.85 V and 950 kOhm at 0.95 V at 1.62 V and 0 C, and in hold that resistance
+  sits in series with the 2 pF cap inside the loop: the held noise reached 352 uVrms at code 704
+  (`hold_noise` with its held operating point, ss_1v62_0, against 75.6 at midscale). The earlier
+  decision to keep them regular-Vt rested on a noise deck whose amplifier sat at the rail (next
+  section). Fix: lvt devices of the same size, 5.1 kOhm at worst over 0.40..1.20 V (`switch_ron`,
+  ss_1v62_0); held noise 81.4 uVrms at the worst code there (640). Off, both gates are reversed by 0.4 V or
+  more, and `droop` at ff_1v98_85 moved by under 0.002 LSB.
+- **The power-down tie had the same dead zone**, 1.3 MOhm near 0.9 V at ss_1v62_0 (`switch_ron`).
+  Fix: lvt, as the flip switches. The comparator's auto-zero input switches show it too (1.06 MOhm at
+  0.8 V, 4.4 MOhm at 0.9 V, against a 0.25 pF node settled within the 3 us of AZ).
 
 ## Driver
 
@@ -173,6 +184,14 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   m4-over-m3 capacitance across each of the two MIM units beside the units' own, as on the RC pair
   (node x carries 51.7 fF to VSSA extracted, on 1 pF). The macro's `settle` (tt_1v80_27) and `droop`
   (ff_1v98_85) hold with it; listed as `tdel_window` in `signoff/pending`.
+- **The merged OTA extraction counted one finger's junctions M times.** Magic's merged netlist gives
+  each device one finger's ad/as/pd/ps with M = N, so OUTP's drains summed to 51.0 um2 and OUTN's to
+  36.0 against 27.8 drawn for each, and VSSA to 608 against 131 um2. Fix: `layout/junctions.py` sums
+  each device's areas over its fingers from an unmerged extraction, and fails unless every net's
+  totals match it.
+- **Magic counts an m4-over-m3 cap across each MIM unit beside the device's own plate cap**: 22.72 fF
+  on a bare 15.8 um unit (`make mim-unit`), 4.5 % of the kit model's 508.8 fF. It is signoff's own
+  extraction, so it stays (`mim_plate_cap` in `signoff/pending`); `rc_tau` prints r0 both ways.
 
 ## Logic
 
@@ -192,6 +211,22 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   clkbuf_2 and clkbuf_4 for the tree, with up to 20 sinks a cluster. The logic now draws 18.4 uA and
   the macro 71.9 uA. Most of the remainder is the internal power of the 433 registers at every clock
   edge, which only clock gating in the RTL would cut.
+- **The radix search was biased by about two codes and returned only odd radices.** It started at
+  r = 2 and stepped by +-2048 down to +-1 (its first decision asked whether r > 2, which the design
+  rules out), and it decided at V_B = V_A, where the right radix leaves one step of the pair: with
+  12-bit codes that step moved r by 1.9 to 2.6 codes of 2^-12 above r0 against an ideal DAC (`make
+  bits-dump`: 6023 for 1.47, 6761 for 1.65, 8071 for 1.97), the largest term of INL. Fix: a successive
+  approximation over [1, 2) from 1.5 in the same twelve frames (the last decision keeps the trial or
+  the code below it), with the pair taken in 14-bit codes, a quarter of a 12-bit LSB apart. The dump
+  now gives 6021, 6349, 6758, 7373 and 8069 for r0 = 1.47, 1.55, 1.65, 1.80 and 1.97, and the model's
+  noiseless INL fell from 0.372 to 0.203 LSB at tt_1v80_27 and from 0.426 to 0.270 at ss_1v62_0
+  (`model`).
+- **Each search step waited 22 cycles with the analog idle** while the next pair was translated. Fix:
+  both candidates' pairs are translated during the step's frames, on the same weight chain, and the
+  next frames follow the decision (67 cycles a step instead of 80; 816 cycles a calibration).
+- **Frame B kicked the comparator while it still auto-zeroed.** The second stage releases 1.4 to
+  2.9 us after AZ falls, and frame B opened the output switches one cycle after AZ. Fix: frame B
+  waits four cycles after AZ.
 
 ## Model
 
@@ -348,3 +383,25 @@ bypass and the E2 runs of the short benches went beside a full CI run.
   instead of 1118 s. Two more clean-clone runs of the same decks took 164 core-minutes (commit
   8baeada, 33 min 38 s) and 195 (commit 7179a35, 39 min 34 s, nothing beside it): the margin under
   200 is thin, and listed (`ci_time` in `signoff/pending`).
+- **The hold-noise deck computed every figure around an amplifier at the rail.** In hold the CMFB
+  node has no DC path, so gmin set it: OUTP = OUTN = 1.769 V on 1.80 V at tt_1v80_27, and the sampling
+  copy likewise. Fix: a DC-only loop (an E source through 1e16 H) puts the output common mode on the
+  references' mean, and a source behind 1e14 H across each cap gives it the held code's voltage; a
+  resistor there lost to the junctions' gmin and let the solver land on a second solution at
+  ff_1v98_85. The deck prints both copies' levels and gives no figure when a common mode is more than
+  20 mV off. Midscale figures 69.8 to 85.3 uVrms over the five corners (58.0 to 82.3 before).
+- **`settle` passed when nothing stepped** (t_last = 0 read -46 us). Fix: no figure unless the held
+  step is 1.6 V within 0.05 V.
+- **`ota_ac` failed its first transient step at tt_1v80_27 once the hold switch cell replaced its
+  ideal resistors.** Fix: KLU for the transient (the AC analyses keep the default solver).
+- **`cal` at a 100 ns step bound moved held codes by up to a quarter LSB.** Against a 5 ns run of the
+  same deck (tt_1v80_27, commit 4a9f822, each run finding radix 6580), code by code in LSB:
+
+| code | 0 | 146 | 292 | 438 | 585 | 731 | 877 | 1023 | pair A | pair B |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 20 ns | -0.049 | -0.034 | +0.006 | -0.044 | -0.012 | +0.000 | +0.005 | +0.034 | +0.001 | -0.030 |
+| 100 ns | -0.056 | -0.138 | -0.044 | -0.030 | +0.021 | +0.245 | +0.074 | +0.047 | -0.024 | +0.033 |
+
+  The step error read 0.023 LSB at 5 ns, 0.008 at 20 ns and 0.079 at 100 ns; the ramp's error 0.144,
+  0.154 and 0.095. The runs took 758, 483 and 518 s beside other runs: the step bound is not what
+  sets `cal`'s time. Fix: `cal` and the model's transistor pair at 20 ns.
