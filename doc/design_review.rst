@@ -153,3 +153,104 @@ Cases from the second review of the plan
        calibration and over the ramp, plus the routed logic's power at 1 MHz from OpenSTA on the
        routed netlist with a VCD of a gate-level simulation through a whole calibration and the ramp
      - row ``active_current`` (``active.i_total_ua``, tt_1v80_27)
+
+Review of the drawn core and the model
+--------------------------------------
+
+The third review read every netlist, bench, layout script and configuration at the point where the
+core was drawn and the model fitted, and ran the noise deck's operating point, the flip switch alone,
+the linearity code's tests under mutation and a bare MIM unit's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - G1
+     - ``hold_noise`` took every figure around an amplifier at the rail: the CMFB node has no DC
+       path in hold, so OUTP = OUTN = 1.769 V on 1.80 V at tt_1v80_27 (58.0 to 82.3 uVrms signed off)
+     - serious
+     - a DC-only loop (E source through 1e16 H) puts the output common mode of the held copy and
+       the sampling copy on the references' mean, and a source behind 1e14 H gives each cap the held
+       code's voltage; the deck prints both copies' levels and gives no figure when a common mode is
+       more than 20 mV off or the held difference misses its code by 20 mV. ``ota_noise``,
+       ``cmp_noise`` and the model's decks were read for the same trap: ``ota_noise`` and the
+       model's OTA deck fix the output common mode with a source, and ``cmp_noise`` and the model's
+       comparator deck run in transient, so none sets its operating point through gmin
+     - rows ``hold_noise`` (midscale) and ``hold_noise_worst_code``; midscale 69.8 to 85.3 uVrms
+       over the five corners (``signoff sim`` of ``hold_noise``, commit ce946e3)
+   * - G2
+     - the flip switch (regular Vt) has 145 kOhm to 950 kOhm near 0.85 to 0.95 V at ss_1v62_0; its
+       noise reached 352 uVrms at code 704 there
+     - serious
+     - lvt flip switches of the same size (5.1 kOhm at worst) and an lvt power-down tie (1.3 MOhm
+       before); ``ota_ac`` runs through the hold switch cell itself; bench ``switch_ron`` prints every
+       switch over its range
+     - rows ``hold_noise_worst_code`` (midscale and ten codes that put OUTP or OUTN across 0.85 to
+       1.05 V, every corner; 81.4 uVrms at worst at ss_1v62_0, 88.5 at ss_1v62_85) and
+       ``flip_switch_resistance`` (ss_1v62_0); the comparator's auto-zero input switch, 1.06 MOhm
+       at its 0.79 V level, is listed in ``signoff/pending``
+   * - G3
+     - ``settle`` passed when nothing stepped (-46 us)
+     - moderate
+     - no figure unless the held step is 1.6 V within 0.05 V
+     - row ``settling`` (a missing step now fails it)
+   * - G4
+     - the search returned only odd radices and landed 1.9 to 2.6 codes above r0 x 4096 on an ideal
+       DAC, the largest term of INL
+     - serious
+     - successive approximation over [1, 2) from 1.5 in the same twelve frames, and the pair taken
+       in 14-bit codes: the bias came from deciding at V_B = V_A, where the right radix leaves one
+       step of the pair. Logic and model changed together
+     - ``make bits-dump`` and ``tests/test_bits.py``: 6021, 6349, 6758, 7373, 8069 for r0 = 1.47,
+       1.55, 1.65, 1.80, 1.97; ``model`` prints the radix found against the best one
+       (``radix_over_best_codes``: 1 at tt_1v80_27, 2 at ss_1v62_0)
+   * - G5
+     - INL was judged on one noiseless search
+     - moderate
+     - ``inl_lsb`` is the worst over the noiseless search and 100 seeded noisy calibrations;
+       ``inl_noiseless_lsb`` is printed beside it
+     - row ``inl`` (0.321 LSB at tt_1v80_27 and 0.410 at ss_1v62_0, against 0.755 at ss_1v62_0
+       before the search's mend)
+   * - G6
+     - ``agree_lsb`` compared magnitudes
+     - minor
+     - signed step errors on both sides, the transistor's from the pair's levels
+     - row ``agreement``
+   * - G7
+     - the merged OTA extraction repeated one finger's junction areas M times (OUTP 51.0, OUTN
+       36.0 um2)
+     - moderate
+     - ``layout/junctions.py`` sums them over each device's fingers from an unmerged extraction and
+       fails unless every net's totals match (27.8 um2 on each output)
+     - ``make layouts``; configuration ``signoff/ota.toml``
+   * - G8
+     - Magic counts 22.7 fF between a MIM unit's plates beside the device (4.5 % of tau)
+     - moderate
+     - confirmed on a bare unit; signoff's own extraction carries it, so it is listed as a
+       ``tool:`` row and ``rc_tau`` prints r0 both ways (1.6229 and 1.6575 at tt_1v80_27)
+     - ``make mim-unit`` in ``make test``; ``mim_plate_cap`` in ``signoff/pending``
+   * - G9
+     - the OTA's output tracks are not mirrored, and BOTP and BOTN couple across the inputs
+     - minor
+     - see ``doc/failures.md`` (Layout)
+     - configurations ``signoff/ota.toml`` and ``signoff/rc_pair.toml``
+   * - G10
+     - the comparator's second stage still auto-zeroed when frame B opened the output switches
+     - minor
+     - frame B waits four cycles after AZ, past the 1.4 to 2.9 us release
+     - the logic's bench (its step schedule check)
+   * - G11
+     - the 896-cycle refresh left 9 % of the droop budget
+     - minor
+     - refresh every 768 cycles
+     - row ``hold_droop``: 0.195 LSB at ff_1v98_85 (``signoff sim`` of ``droop``)
+   * - G12
+     - the DNL code was not tested on a non-ideal transfer
+     - minor
+     - the bowed case's DNL is asserted code by code with its sign
+     - ``tests/test_linearity.py`` (``test_dnl_with_its_sign``)
