@@ -177,10 +177,12 @@ the linearity code's tests under mutation and a bare MIM unit's extraction.
      - a DC-only loop (E source through 1e16 H) puts the output common mode of the held copy and
        the sampling copy on the references' mean, and a source behind 1e14 H gives each cap the held
        code's voltage; the deck prints both copies' levels and gives no figure when a common mode is
-       more than 20 mV off or the held difference misses its code by 20 mV. ``ota_noise``,
-       ``cmp_noise`` and the model's decks were read for the same trap: ``ota_noise`` and the
-       model's OTA deck fix the output common mode with a source, and ``cmp_noise`` and the model's
-       comparator deck run in transient, so none sets its operating point through gmin
+       more than 20 mV off or the held difference misses its code by 20 mV. The other noise decks
+       were read for the same trap: ``ota_noise`` and ``cmp_noise`` were in no configuration (their
+       work had moved into the model's decks) and fixed the summing nodes through 1e15 Ohm, below
+       the junctions' gmin, so both were removed; the model's OTA deck fixes its summing nodes
+       through inductors and its common mode through a source from the sensed outputs, and its
+       comparator deck gives the open auto-zero nodes noiseless resistors
      - rows ``hold_noise`` (midscale) and ``hold_noise_worst_code``; midscale 69.8 to 85.3 uVrms
        over the five corners (``signoff sim`` of ``hold_noise``, commit ce946e3)
    * - G2
