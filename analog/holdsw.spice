@@ -1,11 +1,13 @@
 .subckt holdsw VDDA VSSA TOPP TOPN SUMP SUMN OAP OAN OUTP OUTN RST RSTB FLIP FLIPB OUTSW OUTB STRONG STRONGB PD PDB
 * RESET SWITCHES
 * each summing node to the opposite output; lvt, because at 1.62 V and 0 C a regular pair near 0.8 V
-* adds a signal-dependent 200 kOhm to the relaxation; small, because their charge lands on the held node
-XRSPN SUMN RST OAP VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSPP SUMN RSTB OAP VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSNN SUMP RST OAN VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSNP SUMP RSTB OAN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* adds a signal-dependent 200 kOhm to the relaxation. nfet 2, pfet 4: with 1/1 the switch's 12 kOhm
+* at 0.8 V and 0 C took the reset loop's phase margin to 54 deg (ota_ac, ss_1v62_0); their charge
+* lands on the held node alike in both halves
+XRSPN SUMN RST OAP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSPP SUMN RSTB OAP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRSNN SUMP RST OAN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSNP SUMP RSTB OAN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FLIP SWITCHES
 * top plate to its own output; a few kOhm in series with 2 pF stays far above the loop's crossover.

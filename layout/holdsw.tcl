@@ -82,8 +82,8 @@ set devices [list \
     3 XWPN XWNN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 $l_outsw n \
     3 XWPP XWNP sky130_fd_pr__pfet_01v8_lvt 0.84 0.35 $u_outb p \
     4 XDWPP XDWNP sky130_fd_pr__pfet_01v8_lvt [dict get $dp_weak w] [dict get $dp_weak l] $u_outsw p \
-    5 XRSPN XRSNN sky130_fd_pr__nfet_01v8_lvt 1 0.15 $l_rst n \
-    5 XRSPP XRSNP sky130_fd_pr__pfet_01v8_lvt 1 0.35 $u_rstb p \
+    5 XRSPN XRSNN sky130_fd_pr__nfet_01v8_lvt 2 0.15 $l_rst n \
+    5 XRSPP XRSNP sky130_fd_pr__pfet_01v8_lvt 4 0.35 $u_rstb p \
     6 XFPN XFNN sky130_fd_pr__nfet_01v8_lvt 2 0.15 $l_flip n \
     6 XFPP XFNP sky130_fd_pr__pfet_01v8_lvt 4 0.35 $u_flipb p]
 foreach {k pname nname model w l gate type} $devices {
