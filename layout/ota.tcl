@@ -121,8 +121,9 @@ load ota_draw
 # from the bottom: ptap, sinks K2 K1, bottom cascodes B2 B1, ptap, tail family T3 T2 T1, input pair
 # I2 I1 (small nfets right of it), ptap; nwell: ntap, small pfets P2, reference and mirror P1,
 # cascodes C2 C1, sources S2 S1, ntap. The compensation MIMs lie over T and I, right of x = 49
+# the m3 lines' x, VSSA's between the inputs'
 array set col {
-    VSS 1.0 INP 2.5 INN 3.5 fold_p 5.0 fold_n 6.0 tail 8.0 IBIAS 10.0 bias_p 12.0 cascode_p 14.0
+    INP 1.5 VSS 2.75 INN 4.0 fold_p 5.0 fold_n 6.0 tail 8.0 IBIAS 10.0 bias_p 12.0 cascode_p 14.0
     sink_p 16.0 sink_n 17.0 CMFB 19.0 enable 26.0 PD 27.0 cascode_n 29.0 bias_n 31.0 VBCM 33.0
     drop_n 45.0 VSS2 47.0 replica_mid 66.0 OUTP 69.3 OUTN 70.3 drop_p 76.0
 }
@@ -191,7 +192,8 @@ feed VBCM [gx Rs 0] [gy Rs b]
 
 # BOTTOM CASCODES B2 B1
 # nine-finger units, p n in B1 and n p in B2; the cascode's replica diode at B1's end, the VBCM
-# replica's cascode at B2's end (its drain down to VBCM below the row)
+# replica's cascode at B2's end (its drain down to VBCM below the row). Tracks in mirrored order,
+# sink_p OUTP OUTN sink_n, so that each output lies beside the other and its own sink
 set xa [fet B1a $nk 4 4 9 0.5 $yB1]
 set xb [fet B1b $nk 4 4 9 [expr {$xa + 0.6}] $yB1]
 fet Rn $nk 4 4 2 [expr {$xb + 0.6}] $yB1
@@ -201,9 +203,9 @@ fet Rc $nk 4 4 2 [expr {$xb + 0.6}] $yB2 1 0
 foreach unit {B1a B1b B2a B2b} side {p n n p} {
     for {set k 0} {$k <= 9} {incr k} {
         if {$k % 2} {
-            sd $unit $k [expr {$side eq "p" ? 0.0 : -0.8}]
+            sd $unit $k [expr {$side eq "p" ? 0.8 : 0.0}]
         } else {
-            sd $unit $k [expr {$side eq "p" ? 1.6 : 0.8}]
+            sd $unit $k [expr {$side eq "p" ? 1.6 : -0.8}]
         }
     }
 }
@@ -214,9 +216,9 @@ foreach row {B1 B2} {
     track 0.5 [expr {$xb + 0.1}] $y
     track 0.5 [expr {$xb + 0.1}] [expr {$y - 0.8}]
     tie sink_p [expr {$y + 1.6}]
-    tie sink_n [expr {$y + 0.8}]
-    tie OUTP $y
-    tie OUTN [expr {$y - 0.8}]
+    tie OUTP [expr {$y + 0.8}]
+    tie OUTN $y
+    tie sink_n [expr {$y - 0.8}]
     gatebar ${row}a t 0 8
     gatebar ${row}b t 0 8
     set k [gnear ${row}a [expr {$col(cascode_n) + 1.0}]]
@@ -262,9 +264,11 @@ foreach row {T1 T2 T3} nf {32 32 30} special {bias_n bias_p cascode_p} units {{6
 
 # INPUT PAIR I2 I1
 # four two-finger units a row on shared tail strips, A B B A over B A A B, an all-VSSA dummy at each
-# end (m1 over it); A (Xinput_p) gates up to INP, B (Xinput_n) gates down to INN
+# end (m1 over it); A (Xinput_p) gates to INP, up in I1 and down in I2, B (Xinput_n) to INN the
+# other way, so that the rows' facing gate tracks are both INN
 set nl sky130_fd_pr__nfet_01v8_lvt
-foreach row {I1 I2} pattern {{p n n p} {n p p n}} {
+foreach row {I1 I2} pattern {{p n n p} {n p p n}} up {t b} {
+    set down [expr {$up eq "t" ? "b" : "t"}]
     set y [set y$row]
     set x [fet ${row}dl $nl 3.75 1.5 2 0.5 $y]
     set x [fet $row $nl 3.75 1.5 8 [expr {$x + 0.4}] $y]
@@ -280,7 +284,7 @@ foreach row {I1 I2} pattern {{p n n p} {n p p n}} {
         # Xinput_p (p) drains fold_n, Xinput_n (n) drains fold_p
         sd $row [expr {2 * $u + 1}] [expr {$side eq "p" ? -0.4 : 0.4}]
         foreach f [list [expr {2 * $u}] [expr {2 * $u + 1}]] {
-            gvia $row [expr {$side eq "p" ? "t" : "b"}] $f
+            gvia $row [expr {$side eq "p" ? $up : $down}] $f
         }
     }
     track 0.5 23.65 [expr {$y + 1.2}]
@@ -289,8 +293,8 @@ foreach row {I1 I2} pattern {{p n n p} {n p p n}} {
     tie tail [expr {$y + 1.2}]
     tie fold_p [expr {$y + 0.4}]
     tie fold_n [expr {$y - 0.4}]
-    feed INP [gx $row 7] [gy $row t]
-    feed INN [gx $row 7] [gy $row b]
+    feed INP [gx $row 7] [gy $row $up]
+    feed INN [gx $row 7] [gy $row $down]
 }
 
 # SMALL NFETS
@@ -388,7 +392,7 @@ gates P1 IBIAS
 
 # CASCODES C2 C1
 # thirteen-finger units (sources at the even strips), A B B A over B A A B; the p cascodes' replica
-# diode at C1's end, its sources to drop_p
+# diode at C1's end, its sources to drop_p. Tracks in mirrored order, fold_p OUTP OUTN fold_n
 foreach row {C1 C2} pattern {{p n n p} {n p p n}} {
     set y [set y$row]
     set x 0.5
@@ -397,18 +401,18 @@ foreach row {C1 C2} pattern {{p n n p} {n p p n}} {
         set x [expr {$x + 0.6}]
         for {set k 0} {$k <= 13} {incr k} {
             if {$k % 2} {
-                sd $row$u $k [expr {$side eq "p" ? -0.22 : -0.66}]
+                sd $row$u $k [expr {$side eq "p" ? 0.22 : -0.22}]
             } else {
-                sd $row$u $k [expr {$side eq "p" ? 0.66 : 0.22}]
+                sd $row$u $k [expr {$side eq "p" ? 0.66 : -0.66}]
             }
         }
     }
-    foreach dy {0.66 0.22} { track 0.5 70.6 [expr {$y + $dy}] }
-    foreach dy {-0.22 -0.66} { track 0.5 71.0 [expr {$y + $dy}] }
+    foreach dy {0.66 -0.66} { track 0.5 70.6 [expr {$y + $dy}] }
+    foreach dy {0.22 -0.22} { track 0.5 71.0 [expr {$y + $dy}] }
     tie fold_p [expr {$y + 0.66}]
-    tie fold_n [expr {$y + 0.22}]
-    tie OUTP [expr {$y - 0.22}]
-    tie OUTN [expr {$y - 0.66}]
+    tie OUTP [expr {$y + 0.22}]
+    tie OUTN [expr {$y - 0.22}]
+    tie fold_n [expr {$y - 0.66}]
     gatebar ${row}a t 0 12
     rect metal1 [expr {[gx ${row}a 12]}] [expr {[padc ${row}a t] - 0.115}] [expr {[gx ${row}d 0]}] [expr {[padc ${row}a t] + 0.115}]
     gatebar ${row}d t 0 12
@@ -477,7 +481,13 @@ trunk VSS
 trunk VSS2
 trunk VDD
 trunk VDD2
-foreach net {INP INN OUTP OUTN CMFB VBCM PD} { trunk $net 0.0 }
+foreach net {CMFB VBCM PD} { trunk $net 0.0 }
+# each pair's lines to the same height
+foreach {a b} {INP INN OUTP OUTN} {
+    set ytop [tcl::mathfunc::max {*}$ties($a) {*}$ties($b)]
+    trunk $a 0.0 $ytop
+    trunk $b 0.0 $ytop
+}
 trunk IBIAS "" $yRT
 foreach net {fold_p fold_n tail bias_p cascode_p sink_p sink_n enable cascode_n bias_n drop_n replica_mid drop_p} {
     trunk $net
