@@ -113,17 +113,36 @@ rect metal5 [expr {$xtp - 0.8}] $ytp0 [expr {$xtp + 0.8}] $ytp1
 rect metal5 [expr {$xtn - 0.8}] $ytn0 [expr {$xtn + 0.8}] $ytn1
 
 # BOTTOM PLATES
-# m4 tracks right of the column: BOTN inner, BOTP outer; each unit's bottom plate (m3) runs right
-# under both tracks and rises on a via3 to its own
+# m4 tracks right of the column, BOTN inner and BOTP outer, between VSSA shields (m4): one beside the
+# units' own m4 edges, one between the tracks. Each unit's bottom plate (m3) runs right and rises on
+# a via3 to its own track; a p run dives to m2 at the column and passes under BOTN's track below a
+# VSSA plate (m3) tied to the shield, so that the summing nodes cross nowhere
 set xce [expr {$xc + 17.66}]
-set xbn [expr {$xce + 1.14}]
-set xbp [expr {$xbn + 2.5}]
+set xd [expr {$xce + 0.2}]   ;# p run's dive
+set xg [expr {$xce + 0.6}]   ;# shields
+set xs [expr {$xce + 2.9}]
+set xbn [expr {$xce + 1.75}]
+set xbp [expr {$xce + 4.05}]
 set ring_w [expr {$xbp + 1.5}]
+proc stack {x y} {
+    square metal2 $x $y 0.8
+    square via2 $x $y 0.6
+    square metal3 $x $y 0.8
+}
 for {set k 0} {$k < 8} {incr k} {
     set y [unity $k]
-    set xt [expr {[lindex $order $k] eq "p" ? $xbp : $xbn}]
-    rect metal3 [expr {$xce - 0.2}] [expr {$y - 0.5}] [expr {$xbp + 0.5}] [expr {$y + 0.5}]
-    square via3 $xt $y 0.6
+    if {[lindex $order $k] eq "p"} {
+        rect metal3 [expr {$xce - 0.2}] [expr {$y - 0.5}] [expr {$xd + 0.4}] [expr {$y + 0.5}]
+        stack $xd $y
+        rect metal2 $xd [expr {$y - 0.3}] $xbp [expr {$y + 0.3}]
+        stack $xbp $y
+        square via3 $xbp $y 0.6
+        rect metal3 [expr {$xd + 0.7}] [expr {$y - 0.7}] [expr {$xs + 0.3}] [expr {$y + 0.7}]
+        square via3 $xs $y 0.4
+    } else {
+        rect metal3 [expr {$xce - 0.2}] [expr {$y - 0.5}] [expr {$xbn + 0.5}] [expr {$y + 0.5}]
+        square via3 $xbn $y 0.6
+    }
 }
 set ybp0 [expr {[unity 0] - 0.5}]
 set ybp1 [expr {[unity 6] + 0.5}]
@@ -131,6 +150,16 @@ set ybn0 [expr {[unity 1] - 0.5}]
 set ybn1 [expr {[unity 7] + 0.5}]
 rect metal4 [expr {$xbp - 0.5}] $ybp0 [expr {$xbp + 0.5}] $ybp1
 rect metal4 [expr {$xbn - 0.5}] $ybn0 [expr {$xbn + 0.5}] $ybn1
+# the shields down to the ring at both ends
+foreach x [list $xg $xs] {
+    rect metal4 [expr {$x - 0.25}] 0.0 [expr {$x + 0.25}] $ring_h
+    foreach y [list 0.25 [expr {$ring_h - 0.25}]] {
+        square metal1 $x $y 0.8
+        square via1 $x $y 0.6
+        stack $x $y
+        square via3 $x $y 0.6
+    }
+}
 
 # SUBSTRATE RING
 # ptap (psd, li) from the kit, with m1 and mcon over it
