@@ -165,6 +165,22 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   m4 strip across the route that the top plate took (LVS). Fix: the top plate leaves over the MIM's
   far edge. Magic also flagged via2 under the cap and m3 within 1.34 um of it; the plate vias now sit
   in the MIM's margin and the output lines 2 um from it.
+- **The OTA's output tracks were not mirrored.** Both cascode rows ran their m2 tracks in the order
+  fold_p fold_n OUTP OUTN (sink_p sink_n OUTP OUTN below), so OUTP lay beside the n side's fold_n
+  and sink_n and OUTN at the rows' edge: 135.3 fF on OUTP against 122.7 on OUTN, 19.0 fF of it OUTP to
+  fold_n (C-only extraction, `make layouts`, commit 52f5f94). Fix: mirrored order, fold_p OUTP OUTN
+  fold_n and sink_p OUTP OUTN sink_n, and both output lines to the same height: 135.6 and 134.5 fF,
+  each output coupled to its own side (24.8 fF to its fold node, 12.5 to its sink).
+- **The summing nodes coupled across the amplifier's inputs.** In the RC pair the BOTN and BOTP
+  tracks ran side by side in m4 1.5 um apart, and three p units' m3 runs crossed under BOTN: 14.1 fF
+  between them (signoff's extraction of `rc_pair`). In the OTA the INP and INN lines ran 1 um apart
+  and I2's INP gate track faced I1's INN one at 0.3 um: 7.6 fF. Fix: VSSA m4 shields beside the
+  units' own m4 edges and between the tracks, each p run dives to m2 at the column and passes under
+  BOTN below a VSSA m3 plate; in the OTA a VSSA line between the input lines and I2's gates taken the
+  other way, so that the facing tracks are both INN: 4.6 fF and 3.5 fF. What remains in the RC pair is
+  between neighbouring units' bottom plates, 0.84 fF a p-n pair, five pairs, 1.2 um apart as capm.2b_a
+  allows; capm.11 keeps m3 1.34 um from a cap, so no shield fits between them. `ota_ac` (ss_1v62_0)
+  and `hold_noise` (tt_1v80_27) moved by under 0.7 deg and 0.01 uVrms.
 - **Open: the drawn hold sequencer's T_del runs 10 to 13 % longer than its schematic's:** 162.4 to
   289.3 ns over the five corners against 147.0 to 256.2 (`holdsw_seq` in `signoff/holdseq.toml`,
   commit 1c1f4b0, drawn and schematic with its junction areas), past the 250 ns of the architecture at
