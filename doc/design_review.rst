@@ -190,8 +190,9 @@ the linearity code's tests under mutation and a bare MIM unit's extraction.
        noise reached 352 uVrms at code 704 there
      - serious
      - lvt flip switches of the same size (5.1 kOhm at worst) and an lvt power-down tie (1.3 MOhm
-       before); ``ota_ac`` runs through the hold switch cell itself; bench ``switch_ron`` prints every
-       switch over its range
+       before); ``ota_ac`` runs through the hold switch cell itself, where the reset switches' 12 kOhm
+       at 0.8 V took the reset loop's phase margin to 54 deg at ss_1v62_0, so they were widened to
+       nfet 2, pfet 4 (62.1 deg); bench ``switch_ron`` prints every switch over its range
      - rows ``hold_noise_worst_code`` (midscale and ten codes that put OUTP or OUTN across 0.85 to
        1.05 V, every corner; 81.4 uVrms at worst at ss_1v62_0, 88.5 at ss_1v62_85) and
        ``flip_switch_resistance`` (ss_1v62_0); the comparator's auto-zero input switch, 1.06 MOhm
@@ -239,8 +240,11 @@ the linearity code's tests under mutation and a bare MIM unit's extraction.
    * - G9
      - the OTA's output tracks are not mirrored, and BOTP and BOTN couple across the inputs
      - minor
-     - see ``doc/failures.md`` (Layout)
-     - configurations ``signoff/ota.toml`` and ``signoff/rc_pair.toml``
+     - the OTA's output tracks in mirrored order with a VSSA line between INP and INN (OUTP 135.6,
+       OUTN 134.5 fF extracted); VSSA m4 shields between the RC pair's bottom-plate tracks (BOTN-BOTP
+       14.1 to 4.6 fF; the rest is neighbouring MIM units' bottom plates, 1.2 um apart, where the
+       kit's rules leave no room for a shield)
+     - configurations ``signoff/ota.toml`` and ``signoff/rc_pair.toml`` (DRC, LVS, their rows)
    * - G10
      - the comparator's second stage still auto-zeroed when frame B opened the output switches
      - minor

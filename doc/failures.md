@@ -26,6 +26,10 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   section). Fix: lvt devices of the same size, 5.1 kOhm at worst over 0.40..1.20 V (`switch_ron`,
   ss_1v62_0); held noise 81.4 uVrms at the worst code there (640). Off, both gates are reversed by 0.4 V or
   more, and `droop` at ff_1v98_85 moved by under 0.002 LSB.
+- **The reset loop's phase margin fell to 54 deg at ss_1v62_0 once `ota_ac` used the real reset
+  switches** in place of its ideal 2 kOhm: lvt 1/0.15 and 1/0.35 have 12 kOhm at 0.8 V there, a pole
+  with the summing node near the loop's 13 MHz crossover. Fix: nfet 2/0.15 and pfet 4/0.35, 62.1 deg
+  at ss_1v62_0 and 64.7 to 65.1 at the other corners run (`ota_ac` on the schematic switch cell).
 - **The power-down tie had the same dead zone**, 1.3 MOhm near 0.9 V at ss_1v62_0 (`switch_ron`).
   Fix: lvt, as the flip switches. The comparator's auto-zero input switches show it too (1.06 MOhm at
   0.8 V, 4.4 MOhm at 0.9 V, against a 0.25 pF node settled within the 3 us of AZ).
