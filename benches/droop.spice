@@ -1,4 +1,4 @@
-* held charge over one refresh period of the logic (768 cycles), and the loads over the refresh frame, at code 1023
+* held charge over one refresh period of the logic (512 cycles), and the loads over the refresh frame, at code 1023
 .include $ROOT/analog/yucca_dac.spice
 
 * SUPPLIES AND REFERENCES

@@ -109,9 +109,9 @@ foreach code 512 576 640 704 768 832 447 383 319 255 191
   set load_uv = $&onoise_total
   destroy all
 * each cap's sample holds its relaxation kT/C and the summing node's noise in reset; the loads hold
-* their own sample through a frame, at most 23.3 us of each 768 us refresh period
+* their own sample through a frame, at most 23.3 us of each 512 us refresh period
   let hold_uv = $hold_uv*1e6
-  let load_sample_uv = sqrt(23.3/768)*$load_uv*1e6
+  let load_sample_uv = sqrt(23.3/512)*$load_uv*1e6
   let total_uv = sqrt(hold_uv^2 + $sample_uv^2 + load_sample_uv^2)
   echo code $code: hold $&hold_uv uV, loads' sample $&load_sample_uv uV, total $&total_uv uVrms
   if $code = 512

@@ -8,7 +8,7 @@ module logic_tb;
   localparam real INL_LIMIT     = 0.5;     // LSB
   localparam real GAIN_LIMIT    = 1.0;     // LSB, codes 0 and 1023 against the ideal span
   localparam int  SEARCH_BITS   = 22;
-  localparam int  REFRESH       = 768;     // cycles, the logic's default refresh period
+  localparam int  REFRESH       = 512;     // cycles, the logic's default refresh period
 
   // CLOCK AND PORTS
   logic clk = 1'b0;

@@ -1,6 +1,6 @@
 // Relaxation DAC control: radix search, gain correction, radix translation and frame sequencing.
 module yucca_logic #(
-  parameter int REFRESH_PERIOD = 768  // cycles, frame start to frame start
+  parameter int REFRESH_PERIOD = 512  // cycles, frame start to frame start
 ) (
   input  logic        clk,
   input  logic        rst_n,
