@@ -47,8 +47,11 @@ Xtail_clamp nbias enable_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1
 * PREAMP FIRST STAGE
 Xtail1_a tail1 nbias VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ two units: 2 uA
 Xtail1_b tail1 nbias VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpair1_p first_n input_p tail1 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ weak inversion for gm and noise
-Xpair1_n first_p input_n tail1 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* each input device drawn as two halves in common centroid (A B B A), so the halves are instances here
+Xpair1_p_a first_n input_p tail1 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ weak inversion for gm and noise: 4/1 in all
+Xpair1_p_b first_n input_p tail1 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpair1_n_a first_p input_n tail1 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpair1_n_b first_p input_n tail1 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xload1_p first_n first_n VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ strong inversion: output near VDDA-0.8
 Xload1_n first_p first_p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xcross1_p first_n first_p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.63 l=4 ad=0.18 as=0.18 pd=1.84 ps=1.84   $ 3/4 of the diode: load conductance down 4x
@@ -69,8 +72,10 @@ Xswitch1_pn input_n input_zero_b first_p VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0
 Xcoupling_cap_p first_p coupled_p sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1   $ 100 fF: its kT/C is divided by the first gain
 Xcoupling_cap_n first_n coupled_n sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 Xtail2 tail2 nbias VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one unit: 1 uA
-Xpair2_p second_n coupled_p tail2 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half the first stage at half the current
-Xpair2_n second_p coupled_n tail2 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpair2_p_a second_n coupled_p tail2 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half the first stage at half the current: 2/1 in all, halves as above
+Xpair2_p_b second_n coupled_p tail2 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpair2_n_a second_p coupled_n tail2 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpair2_n_b second_p coupled_n tail2 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xload2_p second_n second_n VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ L doubled for half the current: same levels
 Xload2_n second_p second_p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xcross2_p second_n second_p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.63 l=8 ad=0.18 as=0.18 pd=1.84 ps=1.84
