@@ -165,6 +165,17 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   m4 strip across the route that the top plate took (LVS). Fix: the top plate leaves over the MIM's
   far edge. Magic also flagged via2 under the cap and m3 within 1.34 um of it; the plate vias now sit
   in the MIM's margin and the output lines 2 um from it.
+- **The drawn comparator decided wrong on a +1 mV step.** The first drawing ran each auto-zero
+  switch's gate track (input_zero, zero_late) beside the tracks of one side's input or coupling node
+  only, and put zero_late_b's column 3.8 um from the n side's coupling-cap column: input_p took 1.29 fF
+  from input_zero against 0.31 fF for input_n, coupled_p 1.42 fF from zero_late against 0.31 fF, and the
+  switches' edges kicked one side; the second stage ended the hold 0.43 V apart and the +1 mV
+  decision never came (`cmp_az`, extracted, tt_1v80_27). Fix: a grounded m2 shield between each
+  switch's gate track and the pair it serves, each pair's tracks spanning alike either side of the
+  axis so that every line crossing one crosses the other, the coupling-cap columns 8 um from any
+  switch's column, the bias band's tracks spanning alike, and the latch clock's track off the decide
+  nodes' (with the shields and mirrored spans alone it read +0.19 mV). The threshold is now -0.027 to
+  -0.035 mV over the five corners (`cmp_az`, extracted; the schematic reads -0.004 mV at tt_1v80_27).
 
 ## Logic
 
