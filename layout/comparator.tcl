@@ -332,7 +332,7 @@ set s2p [sym [list \
     [list Xswitch2_pp Xswitch2_pn $pf 0.42 0.35 second_n coupled_p zero_late_b second_p coupled_n zero_late_b]]]
 set y [band second [expr {$y + 1.0}] \
     {zero_late - coupled_p coupled_n} \
-    {tail2 second_p second_n - coupled_p coupled_n} \
+    {tail2 - second_p second_n - coupled_p coupled_n} \
     {- coupled_p coupled_n - second_n second_p} \
     {second_n second_p - zero_late_b} \
     $s2n $s2p]
@@ -352,7 +352,7 @@ set s1p [sym [list \
     [list Xswitch1_pp Xswitch1_pn $pf 0.42 0.35 first_n input_p input_zero_b first_p input_n input_zero_b]]]
 set y [band first [expr {$y + 1.0}] \
     {input_zero - input_p input_n} \
-    {tail1 first_p first_n - input_p input_n} \
+    {tail1 - first_p first_n - input_p input_n} \
     {- input_p input_n - first_n first_p} \
     {first_n first_p - enable input_zero_b} \
     $s1n $s1p]
@@ -386,6 +386,20 @@ set y [band bias [expr {$y + 1.0}] \
     {reference_source IBIAS nbias mirror_source release} \
     {enable_b IBIAS zero_b} \
     $bn $bp 1]
+
+# SHIELDS BESIDE THE FIRST STAGE'S COLUMNS
+# grounded m3 lines between first_p's and first_n's columns and the switch lines that run beside them
+# through the first and bias bands (zero_b, input_zero_b and their mirrors), so that the edges at the
+# end of auto-zero do not kick one output only
+set y0 [lindex $rails(first) 0]
+lassign $rails(bias) y1 y2
+foreach x {-9.25 9.25} {
+    rect metal3 [expr {$x - 0.15}] [expr {$y0 - 0.19}] [expr {$x + 0.15}] $y2
+    foreach yr [list $y0 $y1] {
+        via1 $x $yr
+        via2 $x $yr
+    }
+}
 
 # PREAMP CAPS
 # one row over the bias band: input caps outside, coupling caps, the bandwidth cap on the axis; each
