@@ -174,8 +174,21 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   switch's gate track and the pair it serves, each pair's tracks spanning alike either side of the
   axis so that every line crossing one crosses the other, the coupling-cap columns 8 um from any
   switch's column, the bias band's tracks spanning alike, and the latch clock's track off the decide
-  nodes' (with the shields and mirrored spans alone it read +0.19 mV). The threshold is now -0.027 to
-  -0.035 mV over the five corners (`cmp_az`, extracted; the schematic reads -0.004 mV at tt_1v80_27).
+  nodes' (with the shields and mirrored spans alone it read +0.19 mV). The threshold is now -0.020 to
+  -0.027 mV over the five corners (`cmp_az`, extracted, commit 8a0e7d3; the schematic reads
+  -0.004 mV at tt_1v80_27).
+- **The extracted comparator's residual offset spread twice as wide as the schematic's.** Over the 30
+  mismatch samples of `cmp_offset` at tt_1v80_27 the extraction gave sigma 0.088 mV and -0.199 mV at
+  worst, the schematic 0.038 mV and 0.074 mV (same split input pairs). The extracted netlist run with
+  its caps kept by groups, on the same draws, moved one sample from -0.012 to -0.082 mV with only the
+  caps between first_p/first_n and the switch lines: zero_b and input_zero_b ran 2 to 3 um from
+  first_n's column through the first and bias bands (0.86 fF against 0.22 fF on first_p), and they
+  switch at the end of auto-zero. Fix: grounded m3 lines between those columns (0.29 and 0.20 fF now)
+  and a shield between the tails' tracks and the stage outputs: sigma 0.078 mV, from -0.129 to
+  +0.176 mV (commit 8a0e7d3), within the 0.25 mV row. Open: on that netlist's draws, six samples read
+  -0.035 0.012 0.059 0.020 -0.004 -0.027 mV with no caps, -0.082 0.012 0.082 0.020 -0.035 -0.074 with
+  all, and -0.066 -0.012 0.059 0.020 -0.027 -0.066 with only the caps on coupled_p/coupled_n, which
+  are 0.1 to 0.3 fF to each switch line and none larger than their 5 fF to the first stage's outputs.
 
 ## Logic
 
