@@ -187,8 +187,9 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   and a shield between the tails' tracks and the stage outputs: sigma 0.078 mV, from -0.129 to
   +0.176 mV (commit 8a0e7d3), within the 0.25 mV row. Open: on that netlist's draws, six samples read
   -0.035 0.012 0.059 0.020 -0.004 -0.027 mV with no caps, -0.082 0.012 0.082 0.020 -0.035 -0.074 with
-  all, and -0.066 -0.012 0.059 0.020 -0.027 -0.066 with only the caps on coupled_p/coupled_n, which
-  are 0.1 to 0.3 fF to each switch line and none larger than their 5 fF to the first stage's outputs.
+  all, and -0.066 -0.012 0.059 0.020 -0.027 -0.066 with only the caps on coupled_p/coupled_n (0.1 to
+  0.3 fF to each switch line; removing the 1 fF to the input nodes or the 10.6 fF between the two
+  changed nothing).
 
 ## Logic
 
