@@ -37,7 +37,7 @@ TDEL_STEP_BOUND_LSB = 0.01
 
 # SNDR
 # a full-scale coherent sine of 127 periods over 4096 samples (at one sample a refresh period of
-# 896 us, a 34.6 Hz sine), each sample the nearest code, played through the calibrated transfer
+# 512 us, a 60.6 Hz sine), each sample the nearest code, played through the calibrated transfer
 SINE_SAMPLES = 4096
 SINE_CYCLES = 127
 

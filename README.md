@@ -7,11 +7,12 @@ references from outside.
 
 Each half is a tri-state driver charging a res_high_po and cap_mim_m3_1 network, one bit a clock
 cycle, least significant first. The radix r = e^(T/tau) of the network is not 2, so codes are
-translated into radix r by the logic, and r is found by a twelve-step dichotomous search on the
-comparator's sign of V_A - V_B at the calibration pair, followed by gain correction. In hold, both
+translated into radix r by the logic, and r is found by a twelve-step dichotomous search (successive
+approximation over [1, 2) to 2^-12) on the comparator's sign of V_A - V_B at the calibration pair,
+taken in 14-bit codes, followed by gain correction. In hold, both
 capacitors flip around a fully differential folded-cascode amplifier with switched-capacitor
 common-mode feedback, whose level is the mean of the two references. The held code is converted again
-every 896 cycles. The search and correction are SystemVerilog, simulated in ngspice through d_cosim
+every 512 cycles. The search and correction are SystemVerilog, simulated in ngspice through d_cosim
 with Verilator. Every analog block is drawn in Magic (the OTA, its common-mode feedback and that
 feedback's phase generator, the hold switches and their sequencer, both RC halves, the comparator,
 the bias and the driver: nine cells, `doc/core_layout.png`) and simulated from its extraction.

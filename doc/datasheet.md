@@ -143,8 +143,8 @@ and the calibration pair in the whole macro with the logic, with the radix that 
 found loaded through RADIX_LOAD (`benches/model/pair.sh`), and `agree_lsb` is the difference of the
 two step errors at that pair.
 
-**SNDR** is that of a full-scale sine of 127 cycles over 4096 samples (about 34.6 Hz at one sample a
-refresh period of 896 us), each sample the nearest code, played through the fitted transfer.
+**SNDR** is that of a full-scale sine of 127 cycles over 4096 samples (about 60.6 Hz at one sample a
+refresh period of 512 us), each sample the nearest code, played through the fitted transfer.
 
 **Noise in the search.** Each decision compares two held samples, each with its own kT/C, and the
 comparator's noise; the model draws it into every decision with fixed seeds and prints the step
@@ -174,7 +174,7 @@ and refresh wait while the search runs.
 **Codes.** Put CODE[9:0] and raise LOAD for one clock cycle. The logic translates the code into
 the radix in use (M cycles, while the loads still hold the last code), then runs its frame (1 init
 cycle, M bit cycles, T_del, sample and flip); the output settles within 2 us of the flip (`settle`). The
-held code is converted again every 896 cycles (the refresh period).
+held code is converted again every 512 cycles (the refresh period).
 
 **Power-down.** PD high turns off the bias, amplifier, common-mode feedback and comparator, opens the
 drivers and the output switches and ties OUTP to OUTN, so the sensor cell sees zero differential. The
@@ -215,7 +215,7 @@ about 3 K. A calibration takes about 0.96 ms.
   with M = 22), the output switches are open and the 5 pF loads hold the previous value on their own;
   a sensor cell that draws current in that time moves it. The droop of each load alone over a frame is
   bounded by the row `load_droop` (0.1 LSB at ff_1v98_85).
-- **Refresh spur.** Every refresh period (896 cycles, 1.12 kHz at 1 MHz) the frame floats the loads
+- **Refresh spur.** Every refresh period (512 cycles, 1.95 kHz at 1 MHz) the frame floats the loads
   and flips them back: the held difference moves by up to the figure of row `refresh_spur`
   (limit 0.25 LSB) and returns.
 - **Radix range.** With frames of 22 steps the least weight stays under half a 12-bit LSB down to a
