@@ -61,13 +61,15 @@ Xidle1_n first_p enable VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 
 Xbandwidth first_p first_n sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 450 fF: about 200 kHz, sets the noise bandwidth
 
 * INPUT CAPACITORS AND AUTO-ZERO SWITCHES
-* lvt switches: a regular pair has 1 MOhm at the 0.8 V the first stage's outputs sit at, 1.62 V and 0 C
+* lvt nfets in the first stage's switches: a regular pair has 1 MOhm at the 0.79 V the stage's outputs
+* sit at, 1.62 V and 0 C, and 56 kOhm with them; lvt pfets as well spread the offset after auto-zero
+* wider (30 samples: -0.160..+0.223 mV against -0.168..+0.145)
 Xinput_cap_p INP input_p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2   $ 250 fF: about 8x the gate it drives
 Xinput_cap_n INN input_n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 Xswitch1_np input_p input_zero first_n VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum: least charge injected
-Xswitch1_pp input_p input_zero_b first_n VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ L = 0.35: a minimum-length pfet leaks nA onto the input node when disabled, which moves the loads through the input cap
+Xswitch1_pp input_p input_zero_b first_n VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ L = 0.35: a minimum-length pfet leaks nA onto the input node when disabled, which moves the loads through the input cap
 Xswitch1_nn input_n input_zero first_p VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xswitch1_pn input_n input_zero_b first_p VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xswitch1_pn input_n input_zero_b first_p VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PREAMP SECOND STAGE
 Xcoupling_cap_p first_p coupled_p sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1   $ 100 fF: its kT/C is divided by the first gain

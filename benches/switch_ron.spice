@@ -42,9 +42,12 @@ VSHARE sig xshare.top_p_high 0
 RSHARE_CMFB share_cmfb vcm 1e9
 
 * COMPARATOR INPUT SWITCH
-* auto-zero on: the first stage's output held by a source, the input node swept
+* auto-zero on: the first stage's output held by a source, the input node swept; a second copy left
+* alone gives the level the node sits at
 XCMP vdda 0 vcm vcm on off on off cmp_bias cmp_out comparator
 ICMP_BIAS cmp_bias 0 1u
+XCMP_LEVEL vdda 0 vcm vcm on off on off cmp_level_bias cmp_level_out comparator
+ICMP_LEVEL_BIAS cmp_level_bias 0 1u
 VAZ_NODE sig xcmp.input_p 0
 ECMP_FIRST xcmp.first_n 0 shadow 0 1
 
@@ -60,9 +63,12 @@ set num_threads=1
 
 * LEVELS
 op
-print v(xcmp.first_n) v(xcmp.input_zero) v(xshare.bottom)
+print v(xcmp_level.first_n) v(xcmp_level.input_p) v(xcmp.input_zero) v(xshare.bottom)
+let cmp_level_v = v(xcmp_level.first_n)
+set cmp_level = $&cmp_level_v
+print cmp_level_v
 
-dc vsig 0.4 1.2 0.01
+dc vsig 0.3 1.5 0.01
 let r_flip = 0.01/abs(i(vflip))
 let r_reset = 0.01/abs(i(vreset))
 let r_strong = 0.01/abs(i(vstrong))
@@ -73,10 +79,10 @@ let r_cmp_input = 0.01/abs(i(vaz_node))
 let level = v(sig)
 
 * signal ranges: outputs and top plates 0.40..1.20 V, summing nodes and the CMFB's share 0.60..1.00 V,
-* the comparator's auto-zero node 0.60..1.20 V
-let outer = level ge 0.395
+* the comparator's auto-zero node its own level +-50 mV
+let outer = (level ge 0.395) & (level le 1.205)
 let inner = (level ge 0.595) & (level le 1.005)
-let upper = level ge 0.595
+let upper = abs(level - $cmp_level) le 0.055
 let flip_kohm = vecmax(r_flip*outer)/1e3
 let reset_kohm = vecmax(r_reset*inner)/1e3
 let strong_kohm = vecmax(r_strong*outer)/1e3
@@ -84,6 +90,11 @@ let weak_kohm = vecmax(r_weak*outer)/1e3
 let tie_kohm = vecmax(r_tie*outer)/1e3
 let share_kohm = vecmax(r_share*inner)/1e3
 let cmp_input_kohm = vecmax(r_cmp_input*upper)/1e3
+* a level outside the sweep leaves no point to judge
+if vecmax(upper) lt 0.5
+  let cmp_input_kohm = -1
+  echo switch_ron: the comparator's level $cmp_level V is outside the sweep
+end
 let flip_worst_v = vecmax(level*(r_flip*outer ge vecmax(r_flip*outer)))
 print flip_kohm flip_worst_v reset_kohm strong_kohm weak_kohm tie_kohm share_kohm cmp_input_kohm
 * every 0.1 V, for the record

@@ -349,7 +349,7 @@ set s1p [sym [list \
     [list Xload1_p Xload1_n $pl 0.84 4 VDDA first_n first_n VDDA first_p first_p] \
     [list Xcross1_p Xcross1_n $pl 0.63 4 VDDA first_n first_p VDDA first_p first_n] \
     [list Xidle1_p Xidle1_n $pf 0.42 0.35 VDDA first_n enable VDDA first_p enable] \
-    [list Xswitch1_pp Xswitch1_pn $pl 0.42 0.35 first_n input_p input_zero_b first_p input_n input_zero_b]]]
+    [list Xswitch1_pp Xswitch1_pn $pf 0.42 0.35 first_n input_p input_zero_b first_p input_n input_zero_b]]]
 set y [band first [expr {$y + 1.0}] \
     {input_zero - input_p input_n} \
     {tail1 - first_p first_n - input_p input_n} \
