@@ -165,7 +165,7 @@ to 0.37 LSB at tt_1v80_27 and 0.43 LSB at ss_1v62_0 (`doc/failures.md`, Driver; 
 **Start-up and calibration.** Hold RST_N low while the supplies rise. After RST_N rises the logic
 waits for PD low and for the bias to have run 8 cycles, then calibrates: twelve search steps, each a
 frame of code A held, an auto-zero of the comparator on the held output, a frame of code B and a
-latch, then the gain correction. BUSY is high while it runs, about 0.96 ms at 1 MHz (the shaded span of the calibration plot),
+latch, then the gain correction. BUSY is high while it runs, about 0.82 ms at 1 MHz (816 cycles; the shaded span of the calibration plot),
 and CAL_DONE rises after it. A rising edge on CAL asks for another calibration; RADIX_LOAD with a radix
 on RADIX_IN skips the search (a radix calibrated earlier, or from another die's test). PD during a
 calibration aborts it, keeps the radix in use, and the calibration runs again after wake. New codes
@@ -206,7 +206,7 @@ few codes off bends the transfer at each top-bit boundary. Between the runs abov
 1 LSB about 3.5 K above and 4.3 K below the calibration temperature (linear interpolation; no run was
 made in between). So: **calibrate at the temperature of use** (CAL after the sensor has settled at
 body temperature, 37 C, not at 27 C on the bench), and again after the die has moved by more than
-about 3 K. A calibration takes about 0.96 ms.
+about 3 K. A calibration takes about 0.82 ms.
 <!-- drift: end -->
 
 ## Known limits
