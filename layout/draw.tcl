@@ -36,3 +36,96 @@ proc place {cell name x y {orient 0}} {
     getcell $cell $orient child 0 0 parent ${x}um ${y}um
     identify $name
 }
+
+# TWO ROWS OF SINGLE-FINGER TRANSISTORS (bias, driver)
+# nfets with their diffusions' tops on yn and gates up, pfets with their diffusions' bottoms on yp and
+# gates down; gates reach m2 tracks between the rows (channel g), nfet S/D strips m2 tracks below
+# (channel n) and pfet S/D strips tracks above (channel p); the rails are m1 beyond the channels.
+# trk(CHANNEL,NET) holds a track's height; the vias on it extend it (draw_tracks)
+proc mos {name model w l x} {
+    if {[string match *pfet* $model]} {
+        set cell [magic::gencell_makecell sky130::$model w $w l $l guard 0 topc 0 botc 1]
+        place $cell $name $x [expr {$::yp + $w / 2.0 - 0.18}]
+        set ::mos($name) [list p $w $l $x]
+    } else {
+        set cell [magic::gencell_makecell sky130::$model w $w l $l guard 0 topc 1 botc 0]
+        place $cell $name $x [expr {$::yn - $w / 2.0 + 0.155}]
+        set ::mos($name) [list n $w $l $x]
+    }
+}
+# S/D strip on side s (-1 left, 1 right): its x, and the far end of its diffusion
+proc sdx {name s} {
+    lassign $::mos($name) row w l x
+    expr {$x + $s * ($l / 2.0 + 0.145)}
+}
+proc sdfar {name} {
+    lassign $::mos($name) row w l x
+    expr {$row eq "n" ? $::yn - $w : $::yp + $w}
+}
+proc vstrip {x y0 y1 {hw 0.115}} {
+    rect metal1 [expr {$x - $hw}] [expr {min($y0, $y1)}] [expr {$x + $hw}] [expr {max($y0, $y1)}]
+}
+# S/D strip out to its net's track (via1), or to the row's rail
+proc sd {name s net} {
+    set row [lindex $::mos($name) 0]
+    set x [sdx $name $s]
+    set y0 [expr {$row eq "n" ? [sdfar $name] + 0.1 : [sdfar $name] - 0.1}]
+    if {$net eq $::rail($row)} {
+        vstrip $x $y0 $::rail_y($row)
+    } else {
+        set y $::trk($row,$net)
+        vstrip $x $y0 $y
+        via1 $x $y
+        lappend ::tx($row,$net) $x
+    }
+}
+# gate pad's centre
+proc pady {name} {
+    expr {[lindex $::mos($name) 0] eq "n" ? $::yn + 0.275 : $::yp - 0.32}
+}
+# gate strip from the pad to its net's track between the rows
+proc gate {name net {dx 0}} {
+    set x [expr {[lindex $::mos($name) 3] + $dx}]
+    set y $::trk(g,$net)
+    vstrip $x [pady $name] $y 0.145
+    via1 $x $y
+    lappend ::tx(g,$net) $x
+}
+# gate pad joined to the S/D strip on side s, which runs out to the rail (a dummy)
+proc dummy {name s} {
+    set row [lindex $::mos($name) 0]
+    set x [sdx $name $s]
+    set yp [pady $name]
+    vstrip $x $yp $::rail_y($row)
+    rect metal1 [expr {min($x, [lindex $::mos($name) 3])}] [expr {$yp - 0.115}] \
+        [expr {max($x, [lindex $::mos($name) 3])}] [expr {$yp + 0.115}]
+}
+# m3 line at x joining a net's tracks in the channels listed
+proc join3 {net x chans} {
+    set ys {}
+    foreach c $chans {
+        via2 $x $::trk($c,$net)
+        lappend ys $::trk($c,$net)
+        lappend ::tx($c,$net) $x
+    }
+    rect metal3 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] \
+        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
+}
+# each track from its first via to its last
+proc draw_tracks {} {
+    foreach key [array names ::tx] {
+        set xs $::tx($key)
+        set y $::trk($key)
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
+    }
+}
+# tap strip under a rail: diffusion 0.5 tall, contacts, li, mcon and the rail (m1)
+proc tap_rail {kind x0 x1 y} {
+    if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
+    rect $d $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+    rect $c [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    rect locali [expr {$x0 + 0.1}] [expr {$y - 0.17}] [expr {$x1 - 0.1}] [expr {$y + 0.17}]
+    rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect metal1 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+}
