@@ -6,7 +6,7 @@ PYTHON ?= /usr/bin/python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the drawn core: each cell has its script under layout/ and its configuration of kind analog
-CORE_CELLS := ota cmfb holdsw rc_pair
+CORE_CELLS := ota cmfb holdsw rc_pair bias driver
 CORE_GDS   := $(CORE_CELLS:%=build/layout/%.gds)
 
 .PHONY: all typ hold-noise wake layouts core crossings plots test model-test model sweep-inl clean

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["ota", "cmfb", "holdsw", "rc_pair"]
+CELLS = ["ota", "cmfb", "holdsw", "rc_pair", "bias", "driver"]
 GAP_UM = 10.0
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
