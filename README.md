@@ -12,8 +12,9 @@ comparator's sign of V_A - V_B at the calibration pair, followed by gain correct
 capacitors flip around a fully differential folded-cascode amplifier with switched-capacitor
 common-mode feedback, whose level is the mean of the two references. The held code is converted again
 every 896 cycles. The search and correction are SystemVerilog, simulated in ngspice through d_cosim
-with Verilator. The OTA, its common-mode feedback, the hold switches and both RC halves are drawn in
-Magic (15,640 um2 in four cells, `doc/core_layout.png`) and simulated from their extraction.
+with Verilator. The OTA, its common-mode feedback, the hold switches, both RC halves, the bias and the
+drivers' cell are drawn in Magic (18,898 um2 in six cells, `doc/core_layout.png`) and simulated from
+their extraction.
 
 ```
   VREFH VREFL
@@ -102,7 +103,7 @@ OpenROAD (its stock flow under `FLOW_HOME`), Magic and `signoff` on the PATH:
 | `make typ` | bench `cal` at tt_1v80_27: calibration, the eight-code ramp and the calibration pair |
 | `make hold-noise CORNER=ss_1v62_85` | bench `hold_noise` at one corner on the extracted core: .noise of the hold configuration plus each sampled term, an estimate |
 | `make wake [CORNER=...]` | bench `wake`: hold code 1023 and then code 0, power down, release, and time the return |
-| `make core` | draws the OTA, CMFB, hold switches and RC pair with Magic, runs each block's configuration (DRC, LVS, C-only extraction, its own row), then `hold_noise` and `settle` on the extracted core at `CORNER` |
+| `make core` | draws the OTA, CMFB, hold switches, RC pair, bias and driver with Magic, runs each block's configuration (DRC, LVS, C-only extraction, its own row), then `hold_noise` and `settle` on the extracted core at `CORNER` |
 | `make layouts` | only draws the core's cells (build/layout) and the merged-finger extraction of the OTA (build/extracted) |
 | `make crossings` | each block's shortest bench at the four crossings of the ranges (`doc/crossings.md`), outside CI |
 | `make test` | what CI runs: the model's code tests, the logic's flow, then `signoff run` on every configuration in `signoff/` |
@@ -133,6 +134,8 @@ run then ends `SIGNOFF OPEN`. In the run above every row was met and each config
 | `signoff/cmfb.toml` | analog | the CMFB's DRC, LVS and its common-mode offset after a refresh |
 | `signoff/holdsw.toml` | analog | the hold switches' DRC, LVS and the kick that opening the output switches leaves |
 | `signoff/rc_pair.toml` | analog | the RC pair's DRC, LVS, its radix at each corner, and the planted layout fault |
+| `signoff/bias.toml` | analog | the bias's DRC, LVS and its start-up time from power-down release, extracted |
+| `signoff/driver.toml` | analog | the driver's DRC, LVS and its worst on-resistance over each reference's range, extracted |
 
 ## Layout of the repository
 

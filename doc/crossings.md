@@ -17,9 +17,9 @@ extraction, the rest from schematics.
 
 | block (bench) | figure | ss_1v62_0_rclow | ff_1v62_85_rchigh | tt_1v80_27_rchigh | tt_1v80_27_rclow | verdict |
 |---|---|---|---|---|---|---|
-| bias (`bias_start`) | start-up from PD release, us (5) | 0.33 | 0.25 | 0.21 | 0.21 | met |
-| bias (`bias_start`) | start-up from a supply ramp, us (5) | 1.17 | 1.07 | 1.03 | 1.03 | met |
-| driver (`driver_ron`) | on-resistance to VREFH / VREFL, kOhm (2) | 0.82 / 0.76 | 0.46 / 0.68 | 0.65 / 0.56 | 0.65 / 0.56 | met |
+| bias (`bias_start`) | start-up from PD release, us (5) | 0.45 | 0.34 | 0.29 | 0.29 | met |
+| bias (`bias_start`) | start-up from a supply ramp, us (5) | 1.24 | 1.12 | 1.07 | 1.07 | met |
+| driver (`driver_ron`) | worst on-resistance to VREFH / VREFL over each reference +-0.1 V, kOhm (2) | 1.39 / 1.02 | 0.58 / 0.84 | 0.94 / 0.63 | 0.94 / 0.63 | met |
 | RC pair (`rc_tau`) | radix r0 of each half (1.44 to 1.99) | 1.955 | **1.426** | 1.461 | 1.897 | low at ff_1v62_85_rchigh, listed |
 | RC pair (`rc_tau`) | r0p - r0n | 0.00049 | 0.00015 | 0.00017 | 0.00046 | met |
 | hold sequencer (`holdsw_seq`) | T_del, ns (150 to 250) | 155 | 261 | 249 | 148 | tracks the RC, as intended |
@@ -32,7 +32,10 @@ extraction, the rest from schematics.
 | macro (`settle`) | summing nodes from either rail, V (0.1) | 0.29 | 0.33 | 0.27 | see below | met |
 
 The limits in brackets are the specification's rows, the architecture's budgets or the project's
-own rows. The tt_1v80_27_rclow `settle` run had not finished when this table was written.
+own rows. The bias and driver rows are from runs of commit 509a8cf, with both cells drawn and
+simulated from their C-only extraction; the driver's bench now sweeps each reference 0.1 V either side
+of its nominal level and reports the worst (the earlier table read one point, 0.65 / 0.56 kOhm at
+tt_1v80_27). The tt_1v80_27_rclow `settle` run had not finished when this table was written.
 
 ## What the crossings showed
 

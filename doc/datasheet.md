@@ -115,8 +115,8 @@ signoff/yucca.toml hold_noise --corner tt_1v80_27`; .noise of the hold configura
 
 ![held noise density](hold_noise.png)
 
-**Core layout** (`doc/core_layout.png`, `doc/plot_core.py`): OTA, common-mode feedback, hold switches
-and the RC pair as drawn by `layout/*.tcl`.
+**Core layout** (`doc/core_layout.png`, `doc/plot_core.py`): OTA, common-mode feedback, hold switches,
+the RC pair, the bias and the driver cell as drawn by `layout/*.tcl`.
 
 ![core layout](core_layout.png)
 

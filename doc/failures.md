@@ -165,6 +165,18 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   m4 strip across the route that the top plate took (LVS). Fix: the top plate leaves over the MIM's
   far edge. Magic also flagged via2 under the cap and m3 within 1.34 um of it; the plate vias now sit
   in the MIM's margin and the output lines 2 um from it.
+- **The drawn bias ran 2.9 % low.** The first drawing split the 143 um degeneration bar into four
+  35.75 um bars; each further pair of heads adds contact resistance that the schematic's one bar does
+  not have: 69.45 kOhm against 67.88 in the corner models that signoff loads (tt). Extracted
+  `bias_start` at tt_1v80_27 gave 1.938 uA to the OTA against 1.997 on the schematic. Fix: two
+  71.5 um bars between the dummies; 1.977 uA (-1.0 %), start-up 0.29 us against 0.21 (the wiring's
+  191 fF on the core's nodes).
+- **The split VREFL switch simulated up to 15 % more on-resistance.** The first driver drawing split
+  XSL (2/0.15) into two mirrored halves of w = 1 about OUT, like the pfet; the kit's models bin by
+  width, and extracted `driver_ron` read 1.37 kOhm to VREFL at ss_1v62_85 against 1.20 on the
+  schematic. Fix: XSL is one w = 2 finger with its drain on the OUT axis; the pfet's halves of w = 6
+  stay within 1.5 % of its schematic (1.390 against 1.410 kOhm at ss_1v62_0), and both paths now
+  match the schematic's figures at every corner (`signoff/driver.toml`).
 
 ## Logic
 
