@@ -174,9 +174,9 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
 - **The split VREFL switch simulated up to 15 % more on-resistance.** The first driver drawing split
   XSL (2/0.15) into two mirrored halves of w = 1 about OUT, like the pfet; the kit's models bin by
   width, and extracted `driver_ron` read 1.37 kOhm to VREFL at ss_1v62_85 against 1.20 on the
-  schematic. Fix: XSL is one w = 2 finger with its drain on the OUT axis; the pfet's halves of w = 6
-  stay within 1.5 % of its schematic (1.390 against 1.410 kOhm at ss_1v62_0), and both paths now
-  match the schematic's figures at every corner (`signoff/driver.toml`).
+  schematic. Fix: XSL is one w = 2 finger with its drain on the OUT axis, and its path now reads as
+  the schematic's at every corner; the pfet's halves of w = 6 read 0.1 to 1.9 % lower than its
+  schematic (1.390 against 1.410 kOhm at ss_1v62_0, the worst figure; `signoff/driver.toml`).
 
 ## Logic
 
