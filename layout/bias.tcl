@@ -25,10 +25,9 @@ array set trk {
 }
 
 # UNIT ROW
-# the diode, the four K = 4 units, the start-up sense sinks and the output sinks, all 2/4 with the
-# same orientation, common-centroid about the row's middle: the K units at 1 3 6 8 and each pair of
-# sinks at 0 9 and 2 7 from its first unit, the diode and the comparator's sink the two middle ones;
-# a dummy at each end
+# ten 2/4 units in one orientation, common-centroid about the row's middle, a dummy at each end:
+# OTA sinks at 0 and 9, K = 4 units at 1 3 6 8, start-up sense sinks at 2 and 7, the diode and the
+# comparator's sink at 4 and 5
 set units {
     Xdummy_n1 - Xota1 IBOTA Xwide1 pbias Xsense_sink1 startup Xwide2 pbias Xdiode_n nbias
     Xcmp IBCMP Xwide3 pbias Xsense_sink2 startup Xwide4 pbias Xota2 IBOTA Xdummy_n2 -
