@@ -9,22 +9,27 @@ cellname rename (UNNAMED) driver_draw
 load driver_draw
 
 # FLOORPLAN
-# from the bottom: ptap and VSSA, nfet S/D tracks, nfet row, gate tracks, pfet row, pfet S/D tracks,
-# ntap and VDDA. One column a gate (its nfet under its pfet, one gate strip through both), in signal
-# order; the two switches in the last column at x0, each split in two mirrored halves about OUT
+# from the bottom: ptap and VSSA, VREFL's track, nfet S/D tracks, nfet row, gate tracks, pfet row,
+# pfet S/D tracks, VREFH's track, ntap and VDDA. One column a gate, its nfet under its pfet and one
+# gate strip through both, in signal order; the switches in the last column, on the OUT axis x0
 set yn 0.0
-set yp 10.8
+set yp 5.9
 set x0 32.0
 set xe 33.6
 array set rail [list n VSSA p VDDA]
-array set rail_y {n -10.3 p 20.4}
-array set trk {
-    n,bitb -1.7 n,tdelb -2.4 n,pdb -3.1 n,enlb -3.8 n,enl -4.5 n,hselb -5.2 n,lx -5.9 n,lt -6.6
-    n,ltb -7.3 n,lsel -8.0 n,VREFL -9.4
-    g,lsel 1.0 g,BIT 1.7 g,TDEL 2.4 g,PD 3.1 g,DRV_EN 3.8 g,enlb 4.5 g,pdb 5.2 g,tdelb 5.9
-    g,enl 6.6 g,bitb 7.3 g,lx 8.0 g,lt 8.7 g,ltb 9.4 g,hselb 10.1
-    p,bitb 13.2 p,tdelb 13.9 p,pdb 14.6 p,enlb 15.3 p,enl 16.0 p,hselb 16.7 p,lx 17.4 p,lt 18.1
-    p,ltb 18.8 p,lsel 19.5 p,VREFH 18.1
+array set rail_y {n -3.9 p 13.8}
+# each S/D net reaches only from its driving column to its m3 line, so all share one level beside
+# their row; the gate nets, which run to their loads, share seven levels, lsel below hselb where the
+# switches' gate strips meet
+foreach net {bitb tdelb pdb enlb enl hselb lx lt ltb lsel} {
+    set trk(n,$net) -1.7
+    set trk(p,$net) 8.3
+}
+set trk(n,VREFL) -3.0
+set trk(p,VREFH) 13.0
+foreach {level nets} {1.0 {TDEL enlb enl lx ltb} 1.7 {PD pdb lsel} 2.4 {DRV_EN lt} 3.1 BIT 3.8 bitb
+        4.5 tdelb 5.2 hselb} {
+    foreach net $nets { set trk(g,$net) $level }
 }
 
 # LOGIC COLUMNS
