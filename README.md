@@ -13,7 +13,7 @@ capacitors flip around a fully differential folded-cascode amplifier with switch
 common-mode feedback, whose level is the mean of the two references. The held code is converted again
 every 896 cycles. The search and correction are SystemVerilog, simulated in ngspice through d_cosim
 with Verilator. The OTA, its common-mode feedback, the hold switches, both RC halves, the bias and the
-drivers' cell are drawn in Magic (18,898 um2 in six cells, `doc/core_layout.png`) and simulated from
+drivers' cell are drawn in Magic (18,445 um2 in six cells, `doc/core_layout.png`) and simulated from
 their extraction.
 
 ```

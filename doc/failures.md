@@ -177,6 +177,16 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   schematic. Fix: XSL is one w = 2 finger with its drain on the OUT axis, and its path now reads as
   the schematic's at every corner; the pfet's halves of w = 6 read 0.1 to 1.9 % lower than its
   schematic (1.390 against 1.410 kOhm at ss_1v62_0, the worst figure; `signoff/driver.toml`).
+- **The drawn driver's low select came 0.8 ns late.** The first drawing gave every net its own m2
+  track in each channel, so each output's m3 line crossed the whole cell (15 to 27 um) and each node
+  carried 7 to 10 fF of wiring; the five-gate path to lsel slowed from 1.07 to 1.88 ns after a falling
+  bit, and the driver stood open for 0.59 ns at every edge from VREFH to VREFL (0.51 ns at the
+  hand-over), against none on the schematic (`handover` at tt_1v80_27, run from a temporary entry).
+  Fix: the S/D nets, each reaching only from its column to its m3 line, share one level beside each
+  row, and the gate nets seven levels: 4 to 8.5 fF a node, 650 um2 against 1,102. The low select now
+  follows a falling bit by 1.66 ns and the driver stands open for 0.43 ns in the frame and 0.38 ns at
+  the hand-over; `edge_diff_p_mv` is 0.0005 mV (-0.0014 on the schematic), `resid_n_mv` 0.317
+  (0.259).
 
 ## Logic
 
