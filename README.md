@@ -86,6 +86,16 @@ is listed. What is not met or not
 built is listed in `signoff/pending`; design failures are in `doc/failures.md` and the review record
 in `doc/design_review.rst`.
 
+The bias and the drivers' cell were drawn after that run (`layout/bias.tcl`, `layout/driver.tcl`), and
+the macro now simulates them extracted. Each passes its own configuration at the five corners (DRC,
+LVS and its row: start-up 0.47 us worst, at ss_1v62_85; on-resistance 1.39 kOhm worst, at ss_1v62_0
+with VREFH at 1.14 V). The macro's rows have not all run again with them: at tt_1v80_27 on commit
+4baa791, extracted (in brackets the schematics': `settle` and `wake` from the run above, the others
+from the same decks run on the schematics), `bias_start` gives a start-up of 0.29 us (0.21) and 1.98 uA to
+the OTA (2.00), `pd` 0.66 nA (0.66), `settle` 0.80 us (0.79), `wake` 25.1 us (25.1), and `model` an
+INL of 0.372 LSB (0.370) with agreement 0.046 LSB (0.050); at ss_1v62_0 `model` gives 0.411 LSB
+(0.426) and agreement 0.118 LSB (0.007).
+
 ## Commands
 
 Two commands set up and run everything on a fresh machine with ngspice, Verilator, Icarus, Yosys,
