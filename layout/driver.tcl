@@ -11,24 +11,25 @@ load driver_draw
 # FLOORPLAN
 # from the bottom: ptap and VSSA, VREFL's track, nfet S/D tracks, nfet row, gate tracks, pfet row,
 # pfet S/D tracks, VREFH's track, ntap and VDDA. One column a gate, its nfet under its pfet and one
-# gate strip through both, in signal order; the switches in the last column, on the OUT axis x0
+# gate strip through both, each input inverter beside the gates it feeds, so that BIT's path to the
+# low select (five gates) runs short; the switches in the last column, on the OUT axis x0
 set yn 0.0
-set yp 5.9
+set yp 5.2
 set x0 32.0
 set xe 33.6
 array set rail [list n VSSA p VDDA]
-array set rail_y {n -3.9 p 13.8}
+array set rail_y {n -3.9 p 13.1}
 # each S/D net reaches only from its driving column to its m3 line, so all share one level beside
-# their row; the gate nets, which run to their loads, share seven levels, lsel below hselb where the
+# their row; the gate nets, which run to their loads, share six levels, lsel below hselb where the
 # switches' gate strips meet
 foreach net {bitb tdelb pdb enlb enl hselb lx lt ltb lsel} {
     set trk(n,$net) -1.7
-    set trk(p,$net) 8.3
+    set trk(p,$net) 7.6
 }
 set trk(n,VREFL) -3.0
-set trk(p,VREFH) 13.0
-foreach {level nets} {1.0 {TDEL enlb enl lx ltb} 1.7 {PD pdb lsel} 2.4 {DRV_EN lt} 3.1 BIT 3.8 bitb
-        4.5 tdelb 5.2 hselb} {
+set trk(p,VREFH) 12.3
+foreach {level nets} {1.0 {DRV_EN enlb enl lx ltb} 1.7 {PD pdb lsel} 2.4 {TDEL bitb lt} 3.1 BIT
+        3.8 tdelb 4.5 hselb} {
     foreach net $nets { set trk(g,$net) $level }
 }
 
@@ -38,22 +39,22 @@ foreach {level nets} {1.0 {TDEL enlb enl lx ltb} 1.7 {PD pdb lsel} 2.4 {DRV_EN l
 set n_l 0.15
 set p_l 0.35
 set columns [list \
-    XIB1 1.0 BIT 0.42 $n_l VSSA bitb 0.84 $p_l VDDA bitb \
-    XIT1 2.65 TDEL 0.42 $n_l VSSA tdelb 0.84 $p_l VDDA tdelb \
-    XIP1 4.3 PD 0.42 $n_l VSSA pdb 0.84 $p_l VDDA pdb \
-    XIE1 6.8 DRV_EN 0.42 2 VSSA enlb 0.42 2 VDDA enlb \
-    XIE2 10.1 enlb 0.42 2 VSSA enl 0.42 2 VDDA enl \
-    XH1 12.6 pdb 0.84 $n_l hselb - 0.84 $p_l VDDA hselb \
-    XH2 14.25 tdelb 0.84 $n_l - - 0.84 $p_l hselb VDDA \
-    XH3 15.9 enl 0.84 $n_l - - 0.84 $p_l VDDA hselb \
-    XH4 17.55 BIT 0.84 $n_l - VSSA 0.84 $p_l hselb VDDA \
-    XL1 19.2 enl 0.84 $n_l lx - 0.84 $p_l VDDA lx \
-    XL2 20.85 bitb 0.84 $n_l - VSSA 0.84 $p_l lx VDDA \
-    XL3 22.5 tdelb 0.84 $n_l lt - 0.84 $p_l VDDA lt \
-    XL4 24.15 lx 0.84 $n_l - VSSA 0.84 $p_l lt VDDA \
-    XL5 25.8 lt 0.42 $n_l VSSA ltb 0.84 $p_l VDDA ltb \
-    XL6 27.45 pdb 0.84 $n_l lsel - 1.68 $p_l VDDA lsel \
-    XL7 29.1 ltb 0.84 $n_l - VSSA 1.68 $p_l lsel VDDA]
+    XIE1 1.6 DRV_EN 0.42 2 VSSA enlb 0.42 2 VDDA enlb \
+    XIE2 4.9 enlb 0.42 2 VSSA enl 0.42 2 VDDA enl \
+    XIP1 7.4 PD 0.42 $n_l VSSA pdb 0.84 $p_l VDDA pdb \
+    XH1 9.05 pdb 0.84 $n_l hselb - 0.84 $p_l VDDA hselb \
+    XH2 10.7 tdelb 0.84 $n_l - - 0.84 $p_l hselb VDDA \
+    XH3 12.35 enl 0.84 $n_l - - 0.84 $p_l VDDA hselb \
+    XH4 14.0 BIT 0.84 $n_l - VSSA 0.84 $p_l hselb VDDA \
+    XIT1 15.65 TDEL 0.42 $n_l VSSA tdelb 0.84 $p_l VDDA tdelb \
+    XIB1 17.3 BIT 0.42 $n_l VSSA bitb 0.84 $p_l VDDA bitb \
+    XL1 18.95 enl 0.84 $n_l lx - 0.84 $p_l VDDA lx \
+    XL2 20.6 bitb 0.84 $n_l - VSSA 0.84 $p_l lx VDDA \
+    XL3 22.25 tdelb 0.84 $n_l lt - 0.84 $p_l VDDA lt \
+    XL4 23.9 lx 0.84 $n_l - VSSA 0.84 $p_l lt VDDA \
+    XL5 25.55 lt 0.42 $n_l VSSA ltb 0.84 $p_l VDDA ltb \
+    XL6 27.2 pdb 0.84 $n_l lsel - 1.68 $p_l VDDA lsel \
+    XL7 28.85 ltb 0.84 $n_l - VSSA 1.68 $p_l lsel VDDA]
 set last ""
 foreach {name x g nw nl na nb pw pl pa pb} $columns {
     mos ${name}N sky130_fd_pr__nfet_01v8 $nw $nl $x
@@ -76,8 +77,8 @@ foreach {name x g nw nl na nb pw pl pa pb} $columns {
 }
 
 # NETS ACROSS THE ROWS (m3), each beside the column that drives it
-foreach {net x} {bitb 1.83 tdelb 3.48 pdb 5.0 enlb 8.45 enl 11.8 hselb 13.43 lx 20.0 lt 23.3
-        ltb 26.6 lsel 28.3} {
+foreach {net x} {enlb 3.25 enl 6.6 pdb 8.2 hselb 9.88 tdelb 16.5 bitb 18.15 lx 19.78 lt 23.08
+        ltb 26.4 lsel 28.0} {
     join3 $net $x {n g p}
 }
 
