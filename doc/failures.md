@@ -237,6 +237,28 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   all, and -0.066 -0.012 0.059 0.020 -0.027 -0.066 with only the caps on coupled_p/coupled_n (0.1 to
   0.3 fF to each switch line; removing the 1 fF to the input nodes or the 10.6 fF between the two
   changed nothing).
+- **The drawn bias ran 2.9 % low.** The first drawing split the 143 um degeneration bar into four
+  35.75 um bars; each further pair of heads adds contact resistance that the schematic's one bar does
+  not have: 69.45 kOhm against 67.88 in the corner models that signoff loads (tt). Extracted
+  `bias_start` at tt_1v80_27 gave 1.938 uA to the OTA against 1.997 on the schematic. Fix: two
+  71.5 um bars between the dummies; 1.977 uA (-1.0 %), start-up 0.29 us against 0.21 (the wiring's
+  191 fF on the core's nodes).
+- **The split VREFL switch simulated up to 15 % more on-resistance.** The first driver drawing split
+  XSL (2/0.15) into two mirrored halves of w = 1 about OUT, like the pfet; the kit's models bin by
+  width, and extracted `driver_ron` read 1.37 kOhm to VREFL at ss_1v62_85 against 1.20 on the
+  schematic. Fix: XSL is one w = 2 finger with its drain on the OUT axis, and its path now reads as
+  the schematic's at every corner; the pfet's halves of w = 6 read 0.1 to 1.9 % lower than its
+  schematic (1.390 against 1.410 kOhm at ss_1v62_0, the worst figure; `signoff/driver.toml`).
+- **The drawn driver's low select came 0.8 ns late.** The first drawing gave every net its own m2
+  track in each channel, so each output's m3 line crossed the whole cell (15 to 27 um) and each node
+  carried 7 to 10 fF of wiring; the five-gate path to lsel slowed from 1.07 to 1.88 ns after a falling
+  bit, and the driver stood open for 0.59 ns at every edge from VREFH to VREFL (0.51 ns at the
+  hand-over), against none on the schematic (`handover` at tt_1v80_27, run from a temporary entry).
+  Fix: the S/D nets, each reaching only from its column to its m3 line, share one level beside each
+  row, and the gate nets seven levels: 4 to 8.5 fF a node, 650 um2 against 1,102. The low select now
+  follows a falling bit by 1.66 ns and the driver stands open for 0.43 ns in the frame and 0.38 ns at
+  the hand-over; `edge_diff_p_mv` is 0.0005 mV (-0.0014 on the schematic), `resid_n_mv` 0.317
+  (0.259).
 
 ## Logic
 
