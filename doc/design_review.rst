@@ -195,8 +195,8 @@ the linearity code's tests under mutation and a bare MIM unit's extraction.
        nfet 2, pfet 4 (62.1 deg); bench ``switch_ron`` prints every switch over its range
      - rows ``hold_noise_worst_code`` (midscale and ten codes that put OUTP or OUTN across 0.85 to
        1.05 V, every corner; 81.4 uVrms at worst at ss_1v62_0, 88.5 at ss_1v62_85) and
-       ``flip_switch_resistance`` (ss_1v62_0); the comparator's auto-zero input switch, 1.06 MOhm
-       at its 0.79 V level, is listed in ``signoff/pending``
+       ``flip_switch_resistance`` (ss_1v62_0); the comparator's auto-zero input switches, 1.06 MOhm
+       at their level, got lvt nfets (40 kOhm), ``switch_ron``
    * - G3
      - ``settle`` passed when nothing stepped (-46 us)
      - moderate

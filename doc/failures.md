@@ -31,8 +31,10 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   with the summing node near the loop's 13 MHz crossover. Fix: nfet 2/0.15 and pfet 4/0.35, 62.1 deg
   at ss_1v62_0 and 64.7 to 65.1 at the other corners run (`ota_ac` on the schematic switch cell).
 - **The power-down tie had the same dead zone**, 1.3 MOhm near 0.9 V at ss_1v62_0 (`switch_ron`).
-  Fix: lvt, as the flip switches. The comparator's auto-zero input switches show it too (1.06 MOhm at
-  0.8 V, 4.4 MOhm at 0.9 V, against a 0.25 pF node settled within the 3 us of AZ).
+  Fix: lvt, as the flip switches. The comparator's auto-zero input switches had it too: 1.06 MOhm at
+  the first stage's 0.8 V at ss_1v62_0. Fix: lvt nfets (40 kOhm at the node's own 0.72 V there,
+  `switch_ron`); lvt pfets as well spread the residual offset wider over the 30 mismatch samples
+  (-0.160 to +0.223 mV against -0.168 to +0.145 mV with the nfets alone, `cmp_offset`).
 
 ## Driver
 
