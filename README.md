@@ -111,7 +111,7 @@ OpenROAD (its stock flow under `FLOW_HOME`), Magic and `signoff` on the PATH:
 
 | target | what it does |
 |---|---|
-| `make typ` | bench `cal` at tt_1v80_27: calibration, the eight-code ramp and the calibration pair |
+| `make typ` | bench `cal` at tt_1v80_27, the nominal case alone: power-up, calibration, the eight-code ramp and the calibration pair, then its figures as a short table |
 | `make hold-noise CORNER=ss_1v62_85` | bench `hold_noise` at one corner on the extracted core: .noise of the hold configuration plus each sampled term, an estimate |
 | `make wake [CORNER=...]` | bench `wake`: hold code 1023 and then code 0, power down, release, and time the return |
 | `make core` | draws every analog block with Magic, runs each block's configuration (DRC, LVS, C-only extraction, its own row), then `hold_noise` and `settle` on the extracted core at `CORNER` |
@@ -125,6 +125,7 @@ OpenROAD (its stock flow under `FLOW_HOME`), Magic and `signoff` on the PATH:
 | `make flow-check` | bench `flow`: setup slack at the slow corner, hold slack at the fast corner (5% derate), violations, cells and area of the routed logic |
 | `make model CORNER=...` | bench `model` at one corner: fits the Python model from that corner's block runs, calibrates it with the logic's search, holds the calibration pair in transistors at the radix found, and prints INL, DNL, SNDR, noise and agreement; fails when the fitted halves miss the transistor run's samples by more than 0.1 LSB |
 | `make sweep-inl` | the long linearity sweep: the model at all five corners and over mismatch draws, into `doc/sweep_inl.md` and `doc/sweep_inl.png` |
+| `make mim-unit` | a bare MIM unit extracted by Magic: the cap it counts between the plates beside the kit's device (`mim_plate_cap` in `signoff/pending`) |
 | `make model-test` | the INL, DNL and SNDR code against `tests/cases/` (ideal, bowed in both orders, truncated, garbled) and the model's bits and search against the logic's own (`make bits-dump`) |
 | `make bits-dump` | each code's frame at five loaded radices and the logic's search against an ideal DAC, in build/logic/bits.txt (Icarus) |
 | `make plots` | the datasheet's transistor curves at typical (`doc/cal_ramp.png`, `doc/wake.png`, `doc/hold_noise.png`) |
@@ -156,7 +157,7 @@ run then ends `SIGNOFF OPEN`. In the run above every row was met and each config
 | folder | contents |
 |---|---|
 | `analog/` | one subcircuit a block (bias, driver, rc_pair, ota, cmfb and cmfb_phase, holdsw and holdseq, comparator) and the analog top `yucca_dac.spice` |
-| `layout/` | one Magic Tcl script a drawn block, and the OTA's merged-finger extraction |
+| `layout/` | one Magic Tcl script a drawn block, the shared drawing helpers, the extraction script with its junction-area sum (`junctions.py`) and the bare MIM unit |
 | `rtl/` | the logic and its cosim top |
 | `flow/` | the logic's flow configuration, constraints, the script that runs the stock flow and the one that checks its result |
 | `benches/` | ngspice decks, the logic's bench, the cosim stimulus tops and the crossings' configuration |
