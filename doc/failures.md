@@ -261,6 +261,16 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   follows a falling bit by 1.66 ns and the driver stands open for 0.43 ns in the frame and 0.38 ns at
   the hand-over; `edge_diff_p_mv` is 0.0005 mV (-0.0014 on the schematic), `resid_n_mv` 0.317
   (0.259).
+- **The compact driver still raised the hand-over residue at ss_1v62_0.** After the merge of the
+  drawn sequencer (commit 2be92b3), `model` at ss_1v62_0 fitted `last_high` 0.200 and 0.147 mV (p, n)
+  against 0.137 and 0.087 on the schematic, and a noiseless INL of 0.394 LSB against 0.266; with the
+  bias alone extracted it gave 0.285, with the driver alone 0.376. Cause: BIT's path to the low select
+  crosses five gates, and bitb ran 19 um from its inverter to its load (7.3 fF): the fitted low delay
+  stood 1.7 ns behind the high one, against 1.1 ns. Fix: each input inverter beside the gates it
+  feeds (bitb 4.1 fF), six gate levels; noiseless INL 0.269 LSB, `last_high` 0.164 and 0.136 mV
+  (commit 32eaf6b). Open: over the 100 noisy calibrations the INL there reaches 0.554 LSB (radix codes
+  6045 to 6048) against 0.404 on the schematic (6045 to 6047), over the 0.5 LSB stretch row, which
+  gates nothing (`signoff/pending`, inl_stretch_drawn).
 
 ## Logic
 
