@@ -99,15 +99,6 @@ proc gates {name net {last ""}} {
     gvia $name t $k
     feed $net [gx $name $k] [gy $name t]
 }
-# tap strips: diffusion 0.5 tall with a row of contacts, li, mcon and an m1 rail over it
-proc tapstrip {kind x0 x1 y} {
-    if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
-    rect $d $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
-    rect $c [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-    rect locali [expr {$x0 + 0.1}] [expr {$y - 0.17}] [expr {$x1 - 0.1}] [expr {$y + 0.17}]
-    rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
-    rect metal1 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
-}
 # a rail (m1) to net's line: via1 0.7 um right of the line, m2 across, via2
 proc railtie {net y} {
     via1 [expr {$::col($net) + 0.7}] $y
@@ -150,11 +141,11 @@ set yS1 68.8
 set yRT 73.2
 
 # TAP STRIPS
-tapstrip p 0.5 88.5 0.3
-tapstrip p 0.5 88.5 $yR5
-tapstrip p 0.5 88.5 $yR11
-tapstrip n 0.5 88.5 $yR12
-tapstrip n 0.5 72.5 $yRT
+tap_rail p 0.5 88.5 0.3
+tap_rail p 0.5 88.5 $yR5
+tap_rail p 0.5 88.5 $yR11
+tap_rail n 0.5 88.5 $yR12
+tap_rail n 0.5 72.5 $yRT
 rect nwell 0.0 44.2 89.0 73.8
 foreach y [list 0.3 $yR5 $yR11] { railtie VSS $y; railtie VSS2 $y }
 foreach y [list $yR12 $yRT] { railtie VDD $y; railtie VDD2 $y }
@@ -304,7 +295,7 @@ set yNA 33.4
 set yNR 34.6
 set yNB 35.6
 set yNC 37.6
-tapstrip p 25.0 48.0 $yNR
+tap_rail p 25.0 48.0 $yNR
 railtie VSS2 $yNR
 fet Nda $nk 0.42 10 2 25.5 $yNA 0 1
 fet Ndb $nk 0.42 10 2 25.5 $yNB 1 0
