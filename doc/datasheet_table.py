@@ -54,15 +54,18 @@ def margin(spec, values):
 
 
 def source_of(spec, netlists):
-    """Where a figure comes from: the model, the logic, or transistors (the drawn core extracted)."""
+    """Where a figure comes from: the model, the logic, or transistors; signoff's "configured" netlists
+    are each cell's extraction where the cell is drawn, and every analog cell is."""
     bench = spec["figure"].split(".")[0]
     if bench == "model":
         return "model"
     if bench in ("flow", "reset", "logic"):
         return "logic"
     if bench == "active":
-        return "transistors + routed logic"
-    return "transistors" if netlists <= {"schematic", "extracted"} else ", ".join(sorted(netlists))
+        return "extracted + routed logic"
+    if netlists <= {"extracted", "configured"}:
+        return "extracted"
+    return "transistors" if netlists <= {"schematic", "extracted", "configured"} else ", ".join(sorted(netlists))
 
 
 def main(values_path, run):
