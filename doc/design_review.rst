@@ -183,8 +183,8 @@ the linearity code's tests under mutation and a bare MIM unit's extraction.
        the junctions' gmin, so both were removed; the model's OTA deck fixes its summing nodes
        through inductors and its common mode through a source from the sensed outputs, and its
        comparator deck gives the open auto-zero nodes noiseless resistors
-     - rows ``hold_noise`` (midscale) and ``hold_noise_worst_code``; midscale 69.8 to 85.3 uVrms
-       over the five corners (``signoff sim`` of ``hold_noise``, commit ce946e3)
+     - rows ``hold_noise`` (midscale) and ``hold_noise_worst_code``; midscale 70.4 to 86.4 uVrms
+       over the five corners (clean-clone CI run of commit c130fb4)
    * - G2
      - the flip switch (regular Vt) has 145 kOhm to 950 kOhm near 0.85 to 0.95 V at ss_1v62_0; its
        noise reached 352 uVrms at code 704 there
@@ -194,7 +194,7 @@ the linearity code's tests under mutation and a bare MIM unit's extraction.
        at 0.8 V took the reset loop's phase margin to 54 deg at ss_1v62_0, so they were widened to
        nfet 2, pfet 4 (62.1 deg); bench ``switch_ron`` prints every switch over its range
      - rows ``hold_noise_worst_code`` (midscale and ten codes that put OUTP or OUTN across 0.85 to
-       1.05 V, every corner; 81.4 uVrms at worst at ss_1v62_0, 88.5 at ss_1v62_85) and
+       1.05 V, every corner; 89.0 uVrms worst, at ss_1v62_85, CI run of c130fb4) and
        ``flip_switch_resistance`` (ss_1v62_0); the comparator's auto-zero input switches, 1.06 MOhm
        at their level, got lvt nfets (40 kOhm), ``switch_ron``
    * - G3
@@ -211,14 +211,15 @@ the linearity code's tests under mutation and a bare MIM unit's extraction.
        step of the pair. Logic and model changed together
      - ``make bits-dump`` and ``tests/test_bits.py``: 6021, 6349, 6758, 7373, 8069 for r0 = 1.47,
        1.55, 1.65, 1.80, 1.97; ``model`` prints the radix found against the best one
-       (``radix_over_best_codes``: 1 at tt_1v80_27, 2 at ss_1v62_0)
+       (1 or 2 codes above the best at every corner, CI run of c130fb4)
    * - G5
      - INL was judged on one noiseless search
      - moderate
      - ``inl_lsb`` is the worst over the noiseless search and 100 seeded noisy calibrations;
        ``inl_noiseless_lsb`` is printed beside it
-     - row ``inl`` (0.321 LSB at tt_1v80_27 and 0.410 at ss_1v62_0, against 0.755 at ss_1v62_0
-       before the search's mend)
+     - row ``inl``: 0.20 to 0.56 LSB over the corners (CI run of c130fb4), against 0.755 at
+       ss_1v62_0 over the same 100 calibrations before the search's mend; 0.56 at ss_1v62_0 misses
+       the stretch row (``inl_stretch_drawn`` in ``signoff/pending``)
    * - G6
      - ``agree_lsb`` compared magnitudes
      - minor
@@ -253,8 +254,9 @@ the linearity code's tests under mutation and a bare MIM unit's extraction.
    * - G11
      - the 896-cycle refresh left 9 % of the droop budget
      - minor
-     - refresh every 768 cycles
-     - row ``hold_droop``: 0.195 LSB at ff_1v98_85 (``signoff sim`` of ``droop``)
+     - a shorter refresh period
+     - row ``hold_droop``: 0.196 LSB at ff_1v98_85 (CI run of c130fb4); the period is now 512
+       cycles, because the wider reset switches (G2) took the droop over 768 cycles to 0.263 LSB
    * - G12
      - the DNL code was not tested on a non-ideal transfer
      - minor

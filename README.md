@@ -15,7 +15,8 @@ common-mode feedback, whose level is the mean of the two references. The held co
 every 512 cycles. The search and correction are SystemVerilog, simulated in ngspice through d_cosim
 with Verilator. Every analog block is drawn in Magic (the OTA, its common-mode feedback and that
 feedback's phase generator, the hold switches and their sequencer, both RC halves, the comparator,
-the bias and the driver: nine cells, `doc/core_layout.png`) and simulated from its extraction.
+the bias and the driver: nine cells, 39,316 um2, `doc/core_layout.png`) and simulated from its
+extraction.
 
 ```
   VREFH VREFL
@@ -38,64 +39,56 @@ the bias and the driver: nine cells, `doc/core_layout.png`) and simulated from i
 ## Results
 
 All figures below come from one run: `.ci/run` (`make test`: `signoff run` on every configuration) on
-a clean clone of commit 788b37d with an empty HOME, on this project's 8-core machine: exit 0, every
-configuration SIGNOFF PASS, 36 minutes 3 seconds and 171 core-minutes (user 169.1, system 1.6), within
-the 200 core-minutes that CI may take and over its 30-minute aim (listed in `signoff/pending` as
-ci_time; two later clean-clone runs of the same decks took 164 and 195 core-minutes). The OTA, CMFB, hold switches and
-RC pair are simulated from their C-only extraction, the other blocks from schematics; "worst" is over
-the five locked corners (tt_1v80_27, ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0). Every row at
-every corner, with its margin, is in `doc/datasheet.md`.
+a clean clone of commit c130fb4 with an empty HOME, on this project's 8-core machine with nothing
+beside it: exit 0, every configuration SIGNOFF PASS, 43 minutes 56 seconds and 220 core-minutes (user
+13,105.9 s, system 113.9 s), over both the 30-minute aim and the 200 core-minutes that CI may take
+(listed in `signoff/pending` as ci_time). Every analog cell is simulated from its C-only extraction,
+joined by estimated wiring between the cells; "worst" is over the five locked corners (tt_1v80_27,
+ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0). Every row at every corner, with its margin, is in
+`doc/datasheet.md`.
 
 | row (limit) | figure | bench |
 |---|---|---|
-| held output noise, 1 Hz to 1 MHz, estimate, extracted (150 uVrms; stretch 100) | 82.3 uVrms worst (ff_1v98_85), 58.0 best | `hold_noise` |
-| step error at the calibration pair (1 LSB) | 0.26 LSB worst (tt_1v80_27), 0.056 best | `cal` |
-| eight-code ramp against its end line (1 LSB) | 0.32 LSB worst (tt_1v80_27) | `cal` |
-| settling to 0.5 LSB after a full-scale step, extracted (2 us) | 1.02 us worst (ss_1v62_0) | `settle` |
-| wake-up to 0.5 LSB (30 us) | 25.3 us worst (ss_1v62_0), with radix 1.65 loaded (M = 18) | `wake` |
+| held output noise at midscale, 1 Hz to 1 MHz, estimate, at its held operating point (150 uVrms; stretch 100) | 86.4 uVrms worst (ff_1v98_85), 70.4 best | `hold_noise` |
+| held noise at the worst of midscale and ten codes that put an output across 0.85 to 1.05 V (project row, 150 uVrms) | 89.0 uVrms worst (ss_1v62_85) | `hold_noise` |
+| step error at the calibration pair (1 LSB) | 0.125 LSB worst (ss_1v62_0), 0.077 best | `cal` |
+| eight-code ramp against its end line (1 LSB) | 0.477 LSB worst (ss_1v62_0), 0.185 at tt_1v80_27 | `cal` |
+| settling to 0.5 LSB after a full-scale step (2 us) | 1.06 us worst (ss_1v62_0) | `settle` |
+| wake-up to 0.5 LSB (30 us) | 25.4 us worst (ss_1v62_0) | `wake` |
 | power-down analog current (200 nA) | 6.5 nA worst (ff_1v98_85) | `pd` |
-| active current, analog plus logic (80 uA, typical) | 71.9 uA at tt_1v80_27 while calibrating: analog 53.5, routed logic 18.4 (48.2 + 19.8 over the ramp) | `active` |
-| INL over all 1024 codes, model (1 LSB; stretch 0.5) | 0.43 LSB worst (ss_1v62_0), 0.31 best; over 100 calibrations with drawn decision noise 0.76 worst | `model` |
-| model against transistors, pair step error (0.5 LSB) | 0.086 LSB worst (ff_1v98_0) | `model` |
-| DNL, SNDR and noise estimate of the model (reported) | DNL 0.29 LSB worst; SNDR 61.3 to 61.7 dB (127 cycles over 4096 samples); 68 to 84 uVrms | `model` |
+| active current, analog plus logic (80 uA, typical) | 79.5 uA at tt_1v80_27 while calibrating: analog 53.1, routed logic 26.3 (47.9 + 22.9 over the ramp) | `active` |
+| INL over all 1024 codes, model, worst of the noiseless and 100 seeded noisy calibrations (1 LSB; stretch 0.5) | 0.56 LSB worst (ss_1v62_0, over the stretch), 0.20 best; noiseless 0.17 to 0.28 | `model` |
+| model against transistors, signed pair step error (0.5 LSB) | 0.045 LSB worst (ss_1v62_0) | `model` |
+| radix found against the model's best (reported) | 1 or 2 codes of 2^-12 above it at every corner | `model` |
+| DNL, SNDR and noise estimate of the model (reported) | DNL 0.21 LSB worst; SNDR 61.8 to 61.9 dB; 68 to 84 uVrms | `model` |
 | logic's self-checking bench (0 failures) | 0 | `logic` |
-| logic's outputs unknown after reset, Icarus (0) | 0 of 28 output bits | `reset` |
-| routed logic: setup slack at the slow corner, hold slack at the fast corner, 5 % derate (0 ns) | 791.4 ns and 0.157 ns; 0 routing, antenna and rule violations; 4,335 cells, 42,717 um2 | `flow` |
+| logic's outputs unknown after reset, Icarus (0) | 0 | `reset` |
+| routed logic: setup slack at the slow corner, hold slack at the fast corner, 5 % derate (0 ns) | 798.4 ns and 0.155 ns; 0 routing, antenna and rule violations; 5,187 cells, 50,312 um2 | `flow` |
 | amplifier's DC gain over the swing (project row, 74 dB) | 75.2 dB worst (ss_1v62_85) | `ota_ac` |
-| phase margins: hold, reset, common mode, hold without loads (60 deg) | 96.2, 62.2, 90.3, 65.0 deg worst | `ota_ac` |
-| held droop over a refresh period, one node alone (project row, 0.25 LSB) | 0.23 LSB at ff_1v98_85 over 896 us | `droop` |
+| phase margins through the real hold switches: hold, reset, common mode, hold without loads (60 deg) | 90.7, 62.5, 90.0, 64.6 deg worst | `ota_ac` |
+| flip switch's worst on-resistance over 0.40..1.20 V (project row, 10 kOhm) | 5.1 kOhm (ss_1v62_0) | `switch_ron` |
+| held droop over a refresh period, one node alone (project row, 0.25 LSB) | 0.196 LSB at ff_1v98_85 over 512 us | `droop` |
 | droop of each load over a frame (project row, 0.1 LSB) | 0.094 LSB at ff_1v98_85 | `droop` |
-| refresh spur on the floating loads (project row, 0.25 LSB) | 0.23 LSB at ff_1v98_85, once every 896 us (1.12 kHz) | `droop` |
-| held common mode against the references' mean (project row, 10 mV) | 4.9 mV worst (ss_1v62_85), references at 1.20 and 0.30 V | `vcm` |
-| summing nodes from either rail (project rows, 0.1 V) | 0.22 V worst (`wake`, ff_1v98_85), 0.25 V (`settle`, ss_1v62_85) | `wake`, `settle` |
-| step error, 4 mismatch samples (1 LSB) | 0.32 LSB worst | `cal` |
-| comparator residual offset after auto-zero, 30 samples (0.25 mV) | 0.066 mV worst | `cmp_offset` |
+| refresh spur on the floating loads (project row, 0.25 LSB) | 0.214 LSB at ff_1v98_85, once every 512 us (1.95 kHz) | `droop` |
+| held common mode against the references' mean (project row, 10 mV) | 5.3 mV worst (ss_1v62_85), references at 1.20 and 0.30 V | `vcm` |
+| summing nodes from either rail (project rows, 0.1 V) | 0.23 V worst (`wake`, ff_1v98_85), 0.25 V (`settle`, ss_1v62_85) | `wake`, `settle` |
+| step error, 4 mismatch samples (1 LSB) | 0.108 LSB worst | `cal` |
+| comparator residual offset after auto-zero, 30 samples (0.25 mV) | -0.176 mV worst | `cmp_offset` |
 | radix difference of the halves, 30 samples, 3 sigma (0.024) | 0.0036 | `rc_tau` |
-| output offset before trim, 30 samples (reported) | sigma 0.072 mV | `offset` |
-| power-down current, 30 samples (200 nA) | 0.67 nA worst | `pd` |
-| planted faults | 3 of 3 caught: search_sign (logic bench), bias_startup (start-up), cmp_az_switch (model's INL); the drawn RC pair's fault caught by its LVS | `signoff run` |
+| output offset before trim, 30 samples (reported) | sigma 0.061 mV | `offset` |
+| power-down current, 30 samples (200 nA) | 0.69 nA worst | `pd` |
+| planted faults | 3 of 3 caught: search_sign (logic bench), bias_startup (start-up, drawn cell redrawn), cmp_az_switch (model's INL, 1.69 to 9.31 LSB); the drawn RC pair's fault caught by its LVS | `signoff run` |
 
-The radix found runs from 1.451 (ss_1v62_85, M = 22) to 1.846 (ff_1v98_0, M = 15) and the gain error
-from +0.14 to +1.45 %. The model's long sweep over the corners and mismatch draws is in
-`doc/sweep_inl.md` (run on commit 0a033aa, before the comparator deck's wider bisection, which does not
-change the nominal figures); INL drifts by 2.2 LSB at 37 C after a calibration at 27 C
-(`doc/datasheet.md`). Each drawn block passes its own configuration (DRC, LVS and one row, extracted).
-Crossings of the ranges beyond the locked corners are in `doc/crossings.md`: at the fast, hot,
-low-supply one with high passives the radix falls to 1.417, where 22-step frames leave a least weight
-of 0.8 of a 12-bit LSB; the macro's rows still hold there (INL 0.42 LSB, wake 29.3 us), and the case
-is listed. What is not met or not
-built is listed in `signoff/pending`; design failures are in `doc/failures.md` and the review record
-in `doc/design_review.rst`.
-
-The bias and the drivers' cell were drawn after that run (`layout/bias.tcl`, `layout/driver.tcl`), and
-the macro now simulates them extracted. Each passes its own configuration at the five corners (DRC,
-LVS and its row: start-up 0.47 us worst, at ss_1v62_85; on-resistance 1.39 kOhm worst, at ss_1v62_0
-with VREFH at 1.14 V). The macro's rows have not all run again with them: at tt_1v80_27 on commit
-4baa791, extracted (in brackets the schematics': `settle` and `wake` from the run above, the others
-from the same decks run on the schematics), `bias_start` gives a start-up of 0.29 us (0.21) and 1.98 uA to
-the OTA (2.00), `pd` 0.66 nA (0.66), `settle` 0.80 us (0.79), `wake` 25.1 us (25.1), and `model` an
-INL of 0.372 LSB (0.370) with agreement 0.046 LSB (0.050); at ss_1v62_0 `model` gives 0.411 LSB
-(0.426) and agreement 0.118 LSB (0.007).
+The radix found runs from 1.451 (ss_1v62_85, M = 22) to 1.846 (ff_1v98_0, M = 15), each found 1 or 2
+codes above the model's best, where it landed 2 to 3 above with the search before this release. The
+gain error runs from -1.21 to +0.52 %. The twelve search steps take 67 cycles each (816 for a
+calibration), because both candidates' pairs are translated during each step's frames; that keeps the
+logic's multiplier busy through calibration, and the logic's current rose from 18.4 to 26.3 uA there
+(the active current from 71.9 to 79.5 uA). Each drawn block passes its own configuration (DRC, LVS
+and one row, extracted). The model's long sweep over the corners and mismatch draws is in
+`doc/sweep_inl.md`, and the crossings of the ranges beyond the locked corners in `doc/crossings.md`
+(each names the commit it was run on). What is not met or not built is listed in `signoff/pending`;
+design failures are in `doc/failures.md` and the review record in `doc/design_review.rst`.
 
 ## Commands
 
@@ -136,7 +129,7 @@ OpenROAD (its stock flow under `FLOW_HOME`), Magic and `signoff` on the PATH:
 figure to the specification's table and to the project's own rows, checks each drawn block's DRC and
 LVS, and plants the faults. Only its last line `SIGNOFF PASS` signs a configuration off. A row of the
 specification that is unmet or unbuilt stands in `signoff/pending` with its reason, and the macro's
-run then ends `SIGNOFF OPEN`. In the run above every row was met and each configuration ended
+run then ends `SIGNOFF OPEN`. In the run above every locked row was met and each configuration ended
 `SIGNOFF PASS`; `signoff/pending` holds only the project's own open items (keys without a colon).
 
 | configuration | kind | what it holds |
