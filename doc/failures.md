@@ -302,7 +302,11 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
   (`model`).
 - **Each search step waited 22 cycles with the analog idle** while the next pair was translated. Fix:
   both candidates' pairs are translated during the step's frames, on the same weight chain, and the
-  next frames follow the decision (67 cycles a step instead of 80; 816 cycles a calibration).
+  next frames follow the decision (67 cycles a step instead of 80; 816 cycles a calibration). Its
+  cost: the multiplier now runs through the frames, so the routed logic drew 26.3 uA while
+  calibrating instead of 18.4, and the active current rose to 79.5 uA of its 80 (`active`, CI run of
+  c130fb4); the logic grew to 5,187 cells and 50,312 um2 (`flow`). Clock gating of the translation
+  registers while the engine waits is the next step.
 - **Frame B kicked the comparator while it still auto-zeroed.** The second stage releases 1.4 to
   2.9 us after AZ falls, and frame B opened the output switches one cycle after AZ. Fix: frame B
   waits four cycles after AZ.
