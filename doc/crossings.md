@@ -3,8 +3,8 @@
 The five locked corners pair slow transistors with high passives and fast transistors with low ones.
 We also ran each block's shortest bench once at the crossings that the specification's ranges allow,
 outside CI, with `make crossings` (configuration `benches/crossings.toml`, `signoff sim` at each
-corner). The drawn blocks (OTA, CMFB, hold switches, RC pair) were simulated from their C-only
-extraction, the rest from schematics.
+corner). Every analog cell was simulated from its C-only extraction (runs of commit fc3f8e2, whose
+circuits are those of the CI run of c130fb4).
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -20,22 +20,21 @@ extraction, the rest from schematics.
 | bias (`bias_start`) | start-up from PD release, us (5) | 0.45 | 0.34 | 0.29 | 0.29 | met |
 | bias (`bias_start`) | start-up from a supply ramp, us (5) | 1.24 | 1.12 | 1.07 | 1.07 | met |
 | driver (`driver_ron`) | worst on-resistance to VREFH / VREFL over each reference +-0.1 V, kOhm (2) | 1.39 / 1.02 | 0.58 / 0.84 | 0.94 / 0.63 | 0.94 / 0.63 | met |
-| RC pair (`rc_tau`) | radix r0 of each half (1.44 to 1.99) | 1.955 | **1.426** | 1.461 | 1.897 | low at ff_1v62_85_rchigh, listed |
-| RC pair (`rc_tau`) | r0p - r0n | 0.00049 | 0.00015 | 0.00017 | 0.00046 | met |
-| hold sequencer (`holdsw_seq`) | T_del, ns (150 to 250) | 155 | 261 | 249 | 148 | tracks the RC, as intended |
-| hold sequencer (`holdsw_seq`) | reset-to-flip gap, ns | 6.1 | 4.3 | 3.7 | 3.7 | met |
-| OTA (`ota_ac`) | DC gain over the swing, dB (74) | 78.4 | 75.1 | 79.1 | 79.8 | met |
-| OTA (`ota_ac`) | phase margin hold / no load / reset, deg (60) | 101 / 63.5 / 60.6 | 97 / 67.2 / 65.4 | 97 / 66.9 / 65.2 | 102 / 64.7 / 61.9 | met |
-| OTA (`ota_ac`) | common-mode phase margin in hold, deg (60) | 92.4 | 90.0 | 90.0 | 92.1 | met |
-| comparator (`cmp_tb`) | decisions at +-0.5 mV, current while calibrating, uA | right, 5.8 | right, 5.2 | right, 4.7 | right, 6.7 | met |
-| macro (`settle`) | settling to 0.5 LSB, us (2) | 0.76 | 0.90 | 0.92 | see below | met |
-| macro (`settle`) | summing nodes from either rail, V (0.1) | 0.29 | 0.33 | 0.27 | see below | met |
+| RC pair (`rc_tau`) | radix r0 of each half, extracted (1.44 to 1.99) | 1.955 | **1.426** | 1.461 | 1.897 | low at ff_1v62_85_rchigh, listed |
+| RC pair (`rc_tau`) | r0 with the double-counted plate cap taken out | **2.021** | 1.446 | 1.483 | 1.959 | over 2 at ss_1v62_0_rclow, listed |
+| RC pair (`rc_tau`) | r0p - r0n | 0.00051 | 0.00015 | 0.00016 | 0.00046 | met |
+| hold sequencer (`holdsw_seq`) | T_del, ns (150 to 250) | 181 | 286 | 273 | 166 | tracks the RC, over the window at the slow RC (`tdel_window`) |
+| hold sequencer (`holdsw_seq`) | least non-overlap gap, ns | 11.2 | 7.4 | 6.6 | 6.6 | met |
+| OTA (`ota_ac`) | DC gain over the swing, dB (74) | 78.4 | 74.9 | 79.0 | 79.8 | met |
+| OTA (`ota_ac`) | phase margin hold / no load / reset, deg (60) | 107 / 61.1 / **57.8** | 95.5 / 68.4 / 66.8 | 93.0 / 68.5 / 66.9 | 96.4 / 66.3 / 63.8 | reset low at ss_1v62_0_rclow, listed |
+| OTA (`ota_ac`) | common-mode phase margin in hold, deg (60) | 96.9 | 89.6 | 89.2 | 91.1 | met |
+| comparator (`cmp_tb`) | decisions at +-0.5 mV, current while calibrating, uA | right, 5.7 | right, 5.1 | right, 4.7 | right, 6.6 | met |
+| macro (`settle`) | settling to 0.5 LSB, us (2) | 0.79 | 0.92 | 0.95 | 0.69 | met |
+| macro (`settle`) | summing nodes from either rail, V (0.1) | 0.30 | 0.114 | 0.28 | 0.28 | met |
 
 The limits in brackets are the specification's rows, the architecture's budgets or the project's
-own rows. The bias and driver rows are from runs of commit 509a8cf, with both cells drawn and
-simulated from their C-only extraction; the driver's bench now sweeps each reference 0.1 V either side
-of its nominal level and reports the worst (the earlier table read one point, 0.65 / 0.56 kOhm at
-tt_1v80_27). The tt_1v80_27_rclow `settle` run had not finished when this table was written.
+own rows. The macro's `cal`, `wake` and `model` were not run at the crossings in this release; the
+figures of the first item below are from commit 9968435.
 
 ## What the crossings showed
 
@@ -61,7 +60,13 @@ tt_1v80_27). The tt_1v80_27_rclow `settle` run had not finished when this table 
   of 1.92, while 22 steps and r0 under 2 allow 0.374 to 0.693, a ratio of 1.85.
   So the 22-step logic stays, and the case is listed in `signoff/pending` (`crossing_radix_low`)
   with these figures.
-- **The reset loop's phase margin is smallest with low passives**, where the 0.6 pF MIM compensation
-  caps are low: 60.6 deg at ss_1v62_0_rclow. It is met, with little to spare.
-- T_del follows the RC by design (it is timed by the same res_high_po and MIM), so its 261 ns at the
+- **The reset loop's phase margin misses at ss_1v62_0_rclow**: 57.8 deg with the real reset
+  switches (60.6 with the ideal 2 kOhm the bench used before), where the 0.6 pF MIM compensation caps
+  are low. Widening the reset switches further raises the hold droop at ff_1v98_85 (their junctions);
+  listed in `signoff/pending` (`crossing_reset_margin`).
+- **The top end of the radix may cross 2 on silicon.** The extraction counts 22.7 fF between each MIM
+  unit's plates that the kit's device already holds (`mim_plate_cap`); with it taken out, r0 at
+  ss_1v62_0_rclow is 2.021, where a relaxation stream's weights leave gaps of about 2^N (r0-2)/r0, 1 %
+  of the top weight. Listed in `signoff/pending` (`crossing_radix_high`).
+- T_del follows the RC by design (it is timed by the same res_high_po and MIM), so its 286 ns at the
   slow RC crossing keeps T_del/tau where the corners have it.
