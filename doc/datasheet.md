@@ -161,6 +161,14 @@ drivers' enable fell at the edge that starts T_del while T_del reached the VREFL
 later. The search absorbed that residue into r and left the bow. The driver now takes its enable
 through a short delay, so the last bit hands over to VREFL through the bit's own path, and INL fell
 to 0.37 LSB at tt_1v80_27 and 0.43 LSB at ss_1v62_0 (`doc/failures.md`, Driver; `doc/sweep_inl.md`: 0.30 to 0.43 LSB over the five corners, 0.76 LSB worst with the halves' mismatch drawn).
+
+**The search's bias.** The search decides at V_B = V_A, where the right radix leaves one step of the
+pair; with the pair one 12-bit LSB apart that put r 2 to 3 codes of 2^-12 above the model's best at
+every corner. The pair is now a 14-bit LSB apart and the search is a successive approximation over
+[1, 2): the radix found is 1 or 2 codes above the best, the noiseless INL 0.17 to 0.28 LSB, and the
+row `inl`, the worst over the noiseless and 100 noisy calibrations, 0.20 to 0.56 LSB over the five
+corners (`model`, clean-clone CI run of commit c130fb4; the 0.56 at ss_1v62_0 is over the stretch
+row).
 <!-- model: end -->
 
 ## Using the macro
