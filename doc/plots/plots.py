@@ -26,7 +26,8 @@ DOC = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WRITES = {
     "cal": ("run", "wrdata plot.txt v(outp)-v(outn) v(busy) v(mark)"),
     "wake": ("run", "wrdata plot.txt v(outp)-v(outn) v(pd)"),
-    "noise": ("noise v(outp,outn) vrefh dec 20 1 1meg", "wrdata plot.txt noise1.onoise_spectrum"),
+    # the hold deck runs .noise once a held code; the plot is midscale's
+    "noise": ("noise v(outp,outn) vrefh dec 10 1 1meg", "if $code = 512\nwrdata plot.txt noise1.onoise_spectrum\nend"),
 }
 
 
@@ -93,7 +94,7 @@ def plot_noise(folder):
     fig, axis = plt.subplots(figsize=(7, 3.5))
     axis.loglog(freq, density * 1e9, lw=0.9)
     axis.set(xlabel="frequency (Hz)", ylabel="nV/sqrt(Hz)",
-             title=f"Held output noise density, OUTP - OUTN (hold_noise, {corner_of(folder)}, .noise)")
+             title=f"Held noise density at midscale, OUTP - OUTN (hold_noise, {corner_of(folder)})")
     axis.grid(True, which="both", lw=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(DOC, "hold_noise.png"), dpi=90)

@@ -102,19 +102,20 @@ Run: the clean-clone CI run of commit c130fb4 (.ci/run with an empty HOME on thi
 ## Curves
 
 **Calibration and held ramp** (`doc/cal_ramp.png`, made by `doc/plots/plots.py cal` from the deck of
-`signoff sim signoff/yucca.toml cal --corner tt_1v80_27`; transistors, extracted core): power-up,
+`signoff sim signoff/yucca.toml cal --corner tt_1v80_27` on commit 6838df4; every cell extracted): power-up,
 the twelve-step search (shaded), then codes 0 .. 1023 in eight steps and the calibration pair.
 
 ![calibration and held ramp](cal_ramp.png)
 
 **Wake from power-down** (`doc/wake.png`, `doc/plots/plots.py wake` after `signoff sim
-signoff/yucca.toml wake --corner tt_1v80_27` on commit e67145c; transistors): held codes across two
+signoff/yucca.toml wake --corner tt_1v80_27` on commit 6838df4; every cell extracted): held codes across two
 power-downs, released at 110, 190 and 350 us.
 
 ![wake](wake.png)
 
 **Held output noise density** (`doc/hold_noise.png`, `doc/plots/plots.py noise` after `signoff sim
-signoff/yucca.toml hold_noise --corner tt_1v80_27`; .noise of the hold configuration, an estimate):
+signoff/yucca.toml hold_noise --corner tt_1v80_27` on commit 6838df4; .noise of the hold configuration at
+midscale, at its held operating point, an estimate):
 
 ![held noise density](hold_noise.png)
 
@@ -160,7 +161,7 @@ a last bit at VREFH left about 0.3 mV more on each half's cap than a last bit at
 drivers' enable fell at the edge that starts T_del while T_del reached the VREFL switch seven gates
 later. The search absorbed that residue into r and left the bow. The driver now takes its enable
 through a short delay, so the last bit hands over to VREFL through the bit's own path, and INL fell
-to 0.37 LSB at tt_1v80_27 and 0.43 LSB at ss_1v62_0 (`doc/failures.md`, Driver; `doc/sweep_inl.md`: 0.30 to 0.43 LSB over the five corners, 0.76 LSB worst with the halves' mismatch drawn).
+to 0.37 LSB at tt_1v80_27 and 0.43 LSB at ss_1v62_0 with the search of that time (`doc/failures.md`, Driver). The sweep of commit 6838df4 (`doc/sweep_inl.md`) gives 0.20 to 0.56 LSB over the five corners, 0.56 LSB worst with the halves' mismatch drawn.
 
 **The search's bias.** The search decides at V_B = V_A, where the right radix leaves one step of the
 pair; with the pair one 12-bit LSB apart that put r 2 to 3 codes of 2^-12 above the model's best at
