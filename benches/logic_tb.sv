@@ -350,6 +350,7 @@ module logic_tb;
     int   length;
     int   used_radix;
     int   used_m;
+    int   released;
     real  value;
     logic [SEARCH_BITS-1:0] earlier;
     int   earlier_length;
@@ -380,9 +381,16 @@ module logic_tb;
     load = 1'b0;
     tick(30);
     pd = 1'b0;
+    released = cycle;
 
+    // WAKE LATENCY
+    // released just after an edge, the longest case: two synchroniser cycles, the wake delay, the
+    // frame's start, init and M bits leave T_del and the settling inside the 30 us of the wake row
     wait_for("pd abort: wake frame", keep, 1'b1, 40, ok);
     wait_for("pd abort: wake frame ends", conv, 1'b0, 40, ok);
+    $display("wake_frame_cycles = %0d", cycle - released);
+    if (cycle - released > used_m + 6)
+      fail($sformatf("pd abort: wake frame ends %0d cycles after pd falls, M = %0d", cycle - released, used_m));
     tick();
     if (last_length != earlier_length || last_stream != earlier)
       fail("pd abort: wake frame uses the radix before calibration");

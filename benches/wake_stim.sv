@@ -1,12 +1,12 @@
-module wake_cosim #(
-  parameter int SECOND = 256  // cycle of the code 0 load; 0 for none
-) (
-  input  logic [3:0] in,   // {cmp, pd, rst_n, clk}, clk = in[0]
-  output logic [7:0] out   // {busy, latch, az, keep, conv, drv_en, bit_n, bit_p}, bit_p = out[0]
+module wake_cosim (
+  input  logic [3:0]  in,   // {cmp, pd, rst_n, clk}, clk = in[0]
+  output logic [27:0] out   // {radix_out, m_out, cal_done, busy, latch, az, keep, conv, drv_en, bit_n, bit_p}
 );
 
-  localparam logic [13:0] RADIX  = 14'd6758;  // 1.65 in Q2.12
-  localparam int          FIRST  = 3;          // cycle of the radix and code 1023 loads
+  // The logic calibrates after reset, as on a die. Code 1023 is loaded once the search has started,
+  // so that it is converted as soon as the gain is corrected; code 0 at cycle SECOND, after the deck's
+  // first wake.
+  localparam int SECOND = 1012;
 
   logic clk;
   logic rst_n;
@@ -18,12 +18,10 @@ module wake_cosim #(
   assign pd    = in[2];
   assign cmp   = in[3];
 
-  logic [9:0]  code;
-  logic        load;
-  logic        radix_load;
-  logic        cal_done;
-  logic [13:0] radix_out;
-  logic [4:0]  m_out;
+  logic [9:0] code;
+  logic       load;
+  logic       busy;
+  logic       first_done;
 
   yucca_logic core (
     .clk        (clk),
@@ -32,8 +30,8 @@ module wake_cosim #(
     .cal        (1'b0),
     .code       (code),
     .load       (load),
-    .radix_in   (RADIX),
-    .radix_load (radix_load),
+    .radix_in   (14'd0),
+    .radix_load (1'b0),
     .cmp        (cmp),
     .bit_p      (out[0]),
     .bit_n      (out[1]),
@@ -42,34 +40,34 @@ module wake_cosim #(
     .keep       (out[4]),
     .az         (out[5]),
     .latch      (out[6]),
-    .busy       (out[7]),
-    .cal_done   (cal_done),
-    .radix_out  (radix_out),
-    .m_out      (m_out)
+    .busy       (busy),
+    .cal_done   (out[8]),
+    .m_out      (out[13:9]),
+    .radix_out  (out[27:14])
   );
 
+  assign out[7] = busy;
+
   // STIMULUS
-  // Cycles count rising edges from reset release. The logic's reset synchroniser holds it
-  // through the first two, so the first loads wait for cycle 3.
-  logic [8:0] cycle;
+  // cycles count rising edges from reset release
+  logic [10:0] cycle;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cycle      <= '0;
       code       <= 10'd512;
       load       <= 1'b0;
-      radix_load <= 1'b0;
+      first_done <= 1'b0;
     end else begin
-      if (cycle != 9'h1ff) cycle <= cycle + 1'b1;
-      load       <= 1'b0;
-      radix_load <= 1'b0;
+      if (cycle != 11'h7ff) cycle <= cycle + 1'b1;
+      load <= 1'b0;
 
-      if (cycle == 9'(FIRST - 1)) begin
+      if (busy && !first_done) begin
         code       <= 10'd1023;
         load       <= 1'b1;
-        radix_load <= 1'b1;
+        first_done <= 1'b1;
       end
-      if (SECOND != 0 && cycle == 9'(SECOND - 1)) begin
+      if (cycle == 11'(SECOND - 1)) begin
         code <= 10'd0;
         load <= 1'b1;
       end

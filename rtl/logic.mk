@@ -38,7 +38,7 @@ endef
 $(eval $(call logic_cosim_library,yucca_cosim,rtl/yucca_cosim.sv))
 $(eval $(call logic_cosim_library,cal_cosim,benches/cal_stim.sv))
 $(eval $(call logic_cosim_library,wake_cosim,benches/wake_stim.sv))
-$(eval $(call logic_cosim_library,hold_cosim,benches/wake_stim.sv,-GSECOND=0))
+$(eval $(call logic_cosim_library,hold_cosim,benches/hold_stim.sv))
 $(eval $(call logic_cosim_library,pair_cosim,benches/pair_stim.sv))
 
 # LOGIC BENCH

@@ -35,7 +35,7 @@ module yucca_logic #(
   localparam int AZ_CYCLES    = 3;
   localparam int RELEASE      = 3;   // cycles from az falling to frame B, see HOLD_A
   localparam int LATCH_DELAY  = 4;   // cycles from conv falling
-  localparam int WAKE_DELAY   = 3;   // cycles from pd seen low to the wake frame
+  localparam int WAKE_DELAY   = 2;   // cycles from pd seen low to the wake frame
   localparam int REFRESH_BITS = $clog2(REFRESH_PERIOD);
 
   localparam logic [RADIX_BITS-1:0]  RADIX_ONE = 14'd4096;

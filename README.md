@@ -106,7 +106,7 @@ OpenROAD (its stock flow under `FLOW_HOME`), Magic and `signoff` on the PATH:
 |---|---|
 | `make typ` | bench `cal` at tt_1v80_27, the nominal case alone: power-up, calibration, the eight-code ramp and the calibration pair, then its figures as a short table |
 | `make hold-noise CORNER=ss_1v62_85` | bench `hold_noise` at one corner on the extracted core: .noise of the hold configuration plus each sampled term, an estimate |
-| `make wake [CORNER=...]` | bench `wake`: hold code 1023 and then code 0, power down, release, and time the return |
+| `make wake [CORNER=...]` | bench `wake`: power-up and calibration, then code 1023 and code 0 each held, powered down and released just after a clock edge, and the return timed |
 | `make core` | draws every analog block with Magic, runs each block's configuration (DRC, LVS, C-only extraction, its own row), then `hold_noise` and `settle` on the extracted core at `CORNER` |
 | `make layouts` | only draws the core's cells (build/layout) and the merged-finger extraction of the OTA (build/extracted) |
 | `make crossings` | each block's shortest bench at the four crossings of the ranges (`doc/crossings.md`), outside CI |
