@@ -262,3 +262,8 @@ the linearity code's tests under mutation and a bare MIM unit's extraction.
      - minor
      - the bowed case's DNL is asserted code by code with its sign
      - ``tests/test_linearity.py`` (``test_dnl_with_its_sign``)
+   * - G13
+     - wake at the slow corners' own radix (M = 22), released after an edge: 30.08 us
+     - minor
+     - the bench calibrates; the wake frame starts a cycle sooner
+     - row ``wake`` (29.10 us worst, CI run of 1f045bf); the logic's bench

@@ -39,13 +39,13 @@ extraction.
 ## Results
 
 All figures below come from one run: `.ci/run` (`make test`: `signoff run` on every configuration) on
-a clean clone of commit c130fb4 with an empty HOME, on this project's 8-core machine with nothing
-beside it: exit 0, every configuration SIGNOFF PASS, 43 minutes 56 seconds and 220 core-minutes (user
-13,105.9 s, system 113.9 s), over both the 30-minute aim and the 200 core-minutes that CI may take
-(listed in `signoff/pending` as ci_time). Every analog cell is simulated from its C-only extraction,
-joined by estimated wiring between the cells; "worst" is over the five locked corners (tt_1v80_27,
-ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0). Every row at every corner, with its margin, is in
-`doc/datasheet.md`.
+a clean clone of commit 1f045bf with an empty HOME, on this project's 8-core machine, with one run of
+`wake` at a crossing beside it for its first 10 minutes: exit 0, every configuration SIGNOFF PASS,
+61 minutes 6 seconds and 341 core-minutes (user 20,339.7 s, system 107.5 s), over both the 30-minute
+aim and the 200 core-minutes that CI may take (listed in `signoff/pending` as ci_time). Every analog
+cell is simulated from its C-only extraction, joined by estimated wiring between the cells; "worst"
+is over the five locked corners (tt_1v80_27, ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0). Every row
+at every corner, with its margin, is in `doc/datasheet.md`.
 
 | row (limit) | figure | bench |
 |---|---|---|
@@ -54,7 +54,7 @@ ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0). Every row at every corner, with i
 | step error at the calibration pair (1 LSB) | 0.125 LSB worst (ss_1v62_0), 0.077 best | `cal` |
 | eight-code ramp against its end line (1 LSB) | 0.477 LSB worst (ss_1v62_0), 0.185 at tt_1v80_27 | `cal` |
 | settling to 0.5 LSB after a full-scale step (2 us) | 1.06 us worst (ss_1v62_0) | `settle` |
-| wake-up to 0.5 LSB (30 us) | 25.4 us worst (ss_1v62_0) | `wake` |
+| wake-up to 0.5 LSB after the macro's own calibration, released just after a clock edge (30 us) | 29.1 us worst (ss_1v62_0, M = 22), 21.7 best | `wake` |
 | power-down analog current (200 nA) | 6.5 nA worst (ff_1v98_85) | `pd` |
 | active current, analog plus logic (80 uA, typical) | 79.5 uA at tt_1v80_27 while calibrating: analog 53.1, routed logic 26.3 (47.9 + 22.9 over the ramp) | `active` |
 | INL over all 1024 codes, model, worst of the noiseless and 100 seeded noisy calibrations (1 LSB; stretch 0.5) | 0.56 LSB worst (ss_1v62_0, over the stretch), 0.20 best; noiseless 0.17 to 0.28 | `model` |
@@ -63,7 +63,7 @@ ss_1v62_85, ss_1v62_0, ff_1v98_85, ff_1v98_0). Every row at every corner, with i
 | DNL, SNDR and noise estimate of the model (reported) | DNL 0.21 LSB worst; SNDR 61.8 to 61.9 dB; 68 to 84 uVrms | `model` |
 | logic's self-checking bench (0 failures) | 0 | `logic` |
 | logic's outputs unknown after reset, Icarus (0) | 0 | `reset` |
-| routed logic: setup slack at the slow corner, hold slack at the fast corner, 5 % derate (0 ns) | 798.4 ns and 0.155 ns; 0 routing, antenna and rule violations; 5,187 cells, 50,312 um2 | `flow` |
+| routed logic: setup slack at the slow corner, hold slack at the fast corner, 5 % derate (0 ns) | 798.2 ns and 0.154 ns; 0 routing, antenna and rule violations; 5,142 cells, 50,486 um2 | `flow` |
 | amplifier's DC gain over the swing (project row, 74 dB) | 75.2 dB worst (ss_1v62_85) | `ota_ac` |
 | phase margins through the real hold switches: hold, reset, common mode, hold without loads (60 deg) | 90.7, 62.5, 90.0, 64.6 deg worst | `ota_ac` |
 | flip switch's worst on-resistance over 0.40..1.20 V (project row, 10 kOhm) | 5.1 kOhm (ss_1v62_0) | `switch_ron` |

@@ -33,8 +33,9 @@ circuits are those of the CI run of c130fb4).
 | macro (`settle`) | summing nodes from either rail, V (0.1) | 0.30 | 0.114 | 0.28 | 0.28 | met |
 
 The limits in brackets are the specification's rows, the architecture's budgets or the project's
-own rows. The macro's `cal`, `wake` and `model` were not run at the crossings in this release; the
-figures of the first item below are from commit 9968435.
+own rows. The macro's `cal` and `model` were not run at the crossings in this release, and `wake`
+only at ff_1v62_85_rchigh (commit 1f045bf); the other macro figures of the first item below are from
+commit 9968435.
 
 ## What the crossings showed
 
@@ -46,14 +47,17 @@ figures of the first item below are from commit 9968435.
   calibration there finds 1.417. The logic's search frames and its M stop at 22 steps, whose least
   weight stays under half a 12-bit LSB only down to 1.453 (the chain's own test); at 1.417 it is 0.8
   of a 12-bit LSB (at the locked corner ss_1v62_85, where CI's calibration finds 1.451, it is 0.51,
-  from the model's copy of the logic's chain). The macro still meets the specification there, in runs at ff_1v62_85_rchigh on
-  commit 9968435 with `cal`, `wake` and `model` under temporary entries in this configuration (the
-  `wake` stimulus loading radix 1.426 in place of 1.65): step error 0.027 LSB, ramp 0.25 LSB, radix
-  1.4167 with M = 22 (`cal`); wake 29.3 us, summing nodes 0.225 V from the rails (`wake`); INL 0.42
-  LSB over all codes, agreement 0.003 LSB (`model`).
+  from the model's copy of the logic's chain). The macro still meets the specification there. In runs
+  at ff_1v62_85_rchigh on commit 9968435 with `cal` and `model` under temporary entries in this
+  configuration: step error 0.027 LSB, ramp 0.25 LSB, radix 1.4167 with M = 22 (`cal`); INL 0.42
+  LSB over all codes, agreement 0.003 LSB (`model`). With `wake`, which calibrates on its own, on
+  commit 1f045bf (its entry in this configuration): radix 1.4172 with M = 22, wake 29.04 us, summing
+  nodes 0.106 V from the rails (the same margin on the logic of commit 65e61f4, whose three-cycle
+  wake delay took the wake to 30.04 us).
   Tried: search frames and M run to 24 steps (a copy of the logic with 24 in place of 22, the same
-  three runs): INL falls to 0.34 LSB, but each step adds a cycle to the wake frame, and the wake
-  takes 31.3 us with the radix 1.417 (M = 24) and 30.3 us with 1.426 (M = 23), over the 30 us row;
+  three runs on commit 9968435, whose wake bench loaded the radix): INL falls to 0.34 LSB, but each
+  step adds a cycle to the wake frame, and the wake took 31.3 us with the radix 1.417 (M = 24) and
+  30.3 us with 1.426 (M = 23), over the 30 us row;
   the calibration took 1.03 ms instead of 0.96. A smaller tau would lift the bottom end only by
   pushing the top one (1.955 at ss_1v62_0_rclow) past 2, where the weights leave gaps: a change of
   tau scales ln r0 at both ends alike, and over the crossings ln r0 runs from 0.349 to 0.670, a ratio

@@ -310,6 +310,19 @@ drawn blocks' C-only extraction once they were drawn), except where a CI run is 
 - **Frame B kicked the comparator while it still auto-zeroed.** The second stage releases 1.4 to
   2.9 us after AZ falls, and frame B opened the output switches one cycle after AZ. Fix: frame B
   waits four cycles after AZ.
+- **Wake took 30.08 us at the slow corners**, against the 30 us row, with the radix the macro
+  calibrates to there (1.45 to 1.48, so M = 22) and PD released just after a rising clock edge
+  (the new `wake` deck at ss_1v62_0 and ss_1v62_85 on the logic of commit 65e61f4). The synchroniser's two
+  cycles, the three-cycle wake delay and the cycle that starts the frame put the wake frame's start
+  6 us after such a release, its init and 22 bits end it at 29 us, and T_del and the settling from the
+  tied outputs then need 1.08 us. The bench had loaded radix 1.65 (M = 18) at every corner and
+  released PD 0.3 us before an edge, which took 4.7 us off. Fix: the bench calibrates as `cal` does,
+  releases PD 5 ns after an edge for each full-scale code and once 10 ns before one, and the wake
+  frame starts two cycles after PD is seen low instead of three. Wake is now 29.10 us at ss_1v62_0
+  (CI run of commit 1f045bf) and 29.04 us at the crossing ff_1v62_85_rchigh (30.04 before), and the
+  early release, which gives the amplifier 4 us where it had 5, left the summing nodes' margin as it
+  was at every corner (0.23 to 0.28 V). The bench runs 1192 us instead of 410, which took its share
+  of CI from 15 to 63 core-minutes (`ci_time`).
 
 ## Model
 
